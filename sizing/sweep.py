@@ -88,6 +88,11 @@ def run(device, corner, section, temp, vsb, library):
 
 
 def tabulate(data, device, corner, temp, vsb):
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 6 * len(LENGTHS_UM) or len(data) < 2:
+        raise ValueError(f"sweep data of shape {data.shape}, expected N x {6 * len(LENGTHS_UM)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError("sweep data holds a value that is not finite")
     thermal = BOLTZMANN * (temp + 273.15) / CHARGE
     vgs = np.abs(data[:, 0])
     rows = []
@@ -98,6 +103,8 @@ def tabulate(data, device, corner, temp, vsb):
         density = current * length / WIDTH_UM
         keep = density > 1e-14
         log_density = np.log(density[keep])
+        if np.any(np.diff(log_density) <= 0):
+            raise ValueError(f"drain current of L = {length} um does not rise with VGS")
         for target in DENSITIES:
             if not log_density[0] <= math.log(target) <= log_density[-1]:
                 continue
