@@ -37,7 +37,9 @@ sim:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -30,6 +30,12 @@ xload_o3  LO4   GL    LO3   VDD  sky130_fd_pr__pfet_01v8 L=20  W=0.5 ad=0.145 as
 xload_o4  LO5   GL    LO4   VDD  sky130_fd_pr__pfet_01v8 L=20  W=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xload_o5  OUT   GL    LO5   VDD  sky130_fd_pr__pfet_01v8 L=20  W=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
+* diode-node damping
+* 0.8 pF from the diode-side drain to VDD slows that node below the load-gate node.  Without it
+* the follower, which sinks only 5 nA, turns the loop into a relaxation oscillator while the
+* pair is starved during power-up.  Drawn over the cell, so it costs no area of its own.
+xcomp     DD    VDD   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
 * level shift
 * The follower lifts the diode-side drain about 0.57 V above the load gates, because a
 * long pfet_01v8 at 10 nA needs up to 1.23 V of VSG and would leave the input no VDS.

@@ -8,7 +8,7 @@ The thd bench first ran with ngspice's default trapezoidal integration and a 20 
 
 The supply and transient benches start from a supply ramp. ngspice first solves the operating point at t = 0 with VDD at 0 V, and for the whole filter this did not converge: a 150 us run had made no progress after 4 minutes. The same run with `uic` (every node at 0 V, as at power-up) finished in 2 s. Both benches run their transient with `uic`, and each checks its own settled bias over the measurement window, so a filter that does not start is still caught.
 
-The power-up is still too slow for CI. A 3 ms run of the supply bench from 0 V took 90 s for 8617 accepted and 3997 rejected steps, with steps near 0.25 us at its end. At 3 ms node X had reached only 0.19 V and OUTF 0.016 V, because every filter node is charged from 0 V by currents of a few nanoamperes. Neither bench has finished at the typical corner, and a shorter start (for example precharging the filter nodes) is still to be tried.
+The power-up was at first far too slow for CI. A 3 ms run of the supply bench from 0 V took 90 s for 8617 accepted and 3997 rejected steps, with steps near 0.25 us at its end. The cause was a relaxation oscillation of the unit pairs' mirror loops while the pairs were starved, described with its fix in note 13. With the damping capacitors the supply bench runs 50 ms in 19 s and the transient bench 150 ms in 81 s at the typical corner.
 
 ## 3. Runs
 
