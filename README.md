@@ -23,7 +23,7 @@ One side is drawn below. The other side is identical and shares the bias tree an
 
 ## 2. Results
 
-The table below gives the figures of the schematic (every analog block as transistors, estimated wire loads, no layout yet) at the three corners of the specification. They were printed by `signoff sim signoff/geode_lowpass.toml BENCH --corner CORNER` on this revision. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only.
+The table below gives the figures of the schematic (every analog block as transistors, estimated wire loads, no layout yet) at the three corners of the specification. They were printed by `signoff run signoff/geode_lowpass.toml` in `.ci/run` on this revision (build/signoff/geode_lowpass/spec/table.md). The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only.
 
 | row | limit | tt 27 °C 1.80 V | ss 0 °C 1.62 V | ff 70 °C 1.98 V | unit |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The table below gives the figures of the schematic (every analog block as transi
 | input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.3 | 142.7 | 173.1 | uVrms |
 | offset sigma, 30 samples | at most 15 | 8.31 | | | mV |
 | cutoff at one tenth of IREF | 8 to 12 | 9.63 | 8.55 | 11.06 | Hz |
-| supply current | at most 2 | 1.176 | | | uA |
+| supply current | at most 2 | 1.171 | | | uA |
 | 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.0 | 43.1 | 38.7 | dB |
 | tracking error against an ideal Butterworth | at most 5 | 0.76 | 2.42 | 1.38 | % |
 | integrator phase margin | at least 60 | 89.5 | 89.5 | 89.5 | deg |

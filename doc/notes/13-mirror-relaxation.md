@@ -21,7 +21,7 @@ Each unit pair and the main OTA got a cap_mim_m3_1 of 20 um by 20 um (0.8 pF) fr
 | 16 um | 1.080 | 1.070 | 1.092 |
 | 20 um | 1.045 | 1.041 | 1.050 |
 
-Sizes between about 5 um and 14 um move the damped pair of poles into the loop's crossover and peak more, so the capacitor must be large or absent. The whole supply bench (50 ms) then ran in 19 s at tt_27c_1v80 and printed 1.176 uA with its bias checks passing. Without the clamp it also settled at ss_0c_1v62 (1.063 uA) and ff_70c_1v98 (1.353 uA) in 26 s for both. The capacitor changes no DC level, so the headroom runs of note 10 were not repeated.
+Sizes between about 5 um and 14 um move the damped pair of poles into the loop's crossover and peak more, so the capacitor must be large or absent. With the clamp still in place, the whole supply bench (50 ms) then ran in 19 s at tt_27c_1v80 and printed 1.176 uA with its bias checks passing. With the clamps disconnected (their 5 nA reference branch still in the tree) it settled at tt_27c_1v80 in 29 s, and at ss_0c_1v62 (1.063 uA) and ff_70c_1v98 (1.353 uA) in 26 s for both. With the clamp and its reference removed, the sign-off run of CI gives 1.171 uA at tt_27c_1v80. The capacitor changes no DC level, so the headroom runs of note 10 were not repeated.
 
 ## Runs
 
