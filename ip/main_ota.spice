@@ -52,9 +52,8 @@ xload_o4  LO5   GL    LO4   VDD  sky130_fd_pr__pfet_01v8 L=20  W=0.5 ad=0.145 as
 xload_o5  OUT   GL    LO5   VDD  sky130_fd_pr__pfet_01v8 L=20  W=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58
 
 * diode-node damping
-* 0.8 pF from the diode-side drain to VDD slows that node below the load-gate node.  Without it
-* the follower, which sinks only 5 nA, turns the loop into a relaxation oscillator while the
-* pair is starved during power-up.  Drawn over the cell, so it costs no area of its own.
+* The same 0.8 pF as in the unit pair, because this follower loop also sinks only 5 nA.  The
+* power-up relaxation was seen in the unit pairs and is not shown here without it.
 xcomp     DD    VDD   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * level shift
