@@ -34,7 +34,7 @@ xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
 Clp   OUTP  VSS   10p
 Cln   OUTN  VSS   10p
 
-.save v(outp) v(outn) v(iref) v(vdd)
+.save v(outp) v(outn) v(iref) v(vdd) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
 
 * ----------------------------------------------------------------------------
@@ -46,10 +46,11 @@ set num_threads=1
 
 * bias check
 op
+let vcm_level = v(cm)
 foreach node xdut.xsidep.x xdut.xsiden.x xdut.outfp xdut.outfn
   let level = v($node)
-  if abs(level - 1.0) gt 0.1
-    echo "Error: $node at $&level V, more than 0.1 V from VCM"
+  if abs(level - vcm_level) gt 0.1
+    echo "Error: $node at $&level V, more than 0.1 V from VCM ($&vcm_level V)"
   end
 end
 let headroom = v(vdd) - v(xdut.pcas)

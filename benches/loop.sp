@@ -61,7 +61,7 @@ xbuffer VDD VSS OUTFA OUTFB OUTP OUTN IBUF output_buffer
 Clp   OUTP  VSS   10p
 Cln   OUTN  VSS   10p
 
-.save v(outfa) v(outfb) v(loopa2) v(loopb1) v(xa) v(xb) v(pcas) v(iref) v(vdd)
+.save v(outfa) v(outfb) v(loopa2) v(loopb1) v(xa) v(xb) v(pcas) v(iref) v(vdd) v(cm)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -72,10 +72,11 @@ set num_threads=1
 
 * bias check
 op
+let vcm_level = v(cm)
 foreach node xa xb outfa outfb
   let level = v($node)
-  if abs(level - 1.0) gt 0.1
-    echo "Error: $node at $&level V, more than 0.1 V from VCM"
+  if abs(level - vcm_level) gt 0.1
+    echo "Error: $node at $&level V, more than 0.1 V from VCM ($&vcm_level V)"
   end
 end
 let headroom = v(vdd) - v(pcas)

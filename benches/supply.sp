@@ -34,7 +34,7 @@ xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
 Clp   OUTP  VSS   10p
 Cln   OUTN  VSS   10p
 
-.save i(vdd) v(vdd) v(iref)
+.save i(vdd) v(vdd) v(iref) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
 
 * ----------------------------------------------------------------------------
@@ -54,10 +54,11 @@ tran 10u 50m 40m 100u uic
 
 * settled bias check
 let supply = mean(v(vdd))
+let vcm_level = mean(v(cm))
 foreach node xdut.xsidep.x xdut.xsiden.x xdut.outfp xdut.outfn
   let level = mean(v($node))
-  if abs(level - 1.0) gt 0.1
-    echo "Error: $node averages $&level V, more than 0.1 V from VCM"
+  if abs(level - vcm_level) gt 0.1
+    echo "Error: $node averages $&level V, more than 0.1 V from VCM ($&vcm_level V)"
   end
 end
 let headroom = supply - mean(v(xdut.pcas))

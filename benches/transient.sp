@@ -53,7 +53,7 @@ Rideal IDEAL_IN IDEAL_R {r_ideal}
 Lideal IDEAL_R  IDEAL   {l_ideal}
 Cideal IDEAL    0       {c_ideal}
 
-.save v(outp) v(outn) v(vdd) v(iref) v(ideal)
+.save v(outp) v(outn) v(vdd) v(iref) v(ideal) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
 
 * ----------------------------------------------------------------------------
@@ -74,10 +74,11 @@ tran 20u 150m 50m 20u uic
 
 * settled bias check
 let supply = mean(v(vdd))
+let vcm_level = mean(v(cm))
 foreach node xdut.xsidep.x xdut.xsiden.x xdut.outfp xdut.outfn
   let level = mean(v($node))
-  if abs(level - 1.0) gt 0.1
-    echo "Error: $node averages $&level V, more than 0.1 V from VCM"
+  if abs(level - vcm_level) gt 0.1
+    echo "Error: $node averages $&level V, more than 0.1 V from VCM ($&vcm_level V)"
   end
 end
 let headroom = supply - mean(v(xdut.pcas))

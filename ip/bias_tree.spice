@@ -6,10 +6,11 @@
 
 * reference leg
 * 8 units of W=2 L=20, 2.5 nA each at 25 nA/sq, VSG 0.92 V, 320 um2 a leg for under 1 % sigma
-* The output ratio is trimmed here only, so the outputs stay identical.  A series string of
-* k units added across the leg lowers every output (k = 8, 4, 3, 2, 1 gives -2.2, -4.1, -5.1,
-* -6.9, -11.1 %), and a unit replaced by a string of k raises them (k = 2, 4, 8 gives +5.3,
-* +9.0, +11.3 %, removed +14.2 %).  Two such changes together fill the gaps.
+* The tree's ratio is a fixed design choice, made in this leg only so that the outputs stay
+* identical, and there is no trim on the chip.  Were the cutoff to be re-centred in a later
+* revision, a series string of k units added across this leg lowers every output (k = 8, 4,
+* 3, 2, 1 gives -2.2, -4.1, -5.1, -6.9, -11.1 %), and a unit replaced by a string of k raises
+* them (k = 2, 4, 8 gives +5.3, +9.0, +11.3 %, removed +14.2 %).
 xmr_0    AR    IREF  VDD  VDD  sky130_fd_pr__pfet_01v8 L=20  W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr_1    AR    IREF  VDD  VDD  sky130_fd_pr__pfet_01v8 L=20  W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr_2    AR    IREF  VDD  VDD  sky130_fd_pr__pfet_01v8 L=20  W=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
