@@ -13,23 +13,35 @@ TYPICAL := tt_27c_1v80
 all: build
 
 # ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# Installed once per clone from the pinned list, so that a machine with only
+# the PDK, ngspice and signoff can run every target.
+
+PACKAGES := build/packages.stamp
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p build && touch $@
+
+# ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
 # The committed tables are compared with this fresh copy by `signoff run`.
 
 build: build/tables/nfet_01v8.csv
 
-build/tables/nfet_01v8.csv: sizing/sweep.py
+build/tables/nfet_01v8.csv: sizing/sweep.py $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out build/tables
 
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out sizing/tables
 
 # ----------------------------------------------------------------------------
 # Main job: the filter at the typical corner
 # ----------------------------------------------------------------------------
 
-sim:
+sim: $(PACKAGES)
 	$(SIGNOFF) sim $(MAIN) ac --corner $(TYPICAL)
 	$(SIGNOFF) sim $(MAIN) transient --corner $(TYPICAL)
 
@@ -41,7 +53,7 @@ test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -2,6 +2,13 @@
 
 Geode-lowpass is a second-order Butterworth gm-C low-pass filter with a 100 Hz cutoff on SKY130, drawing about 1.2 uA from 1.8 V. It is the anti-alias stage of a wearable ECG and EEG front end and runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The filter is pseudo-differential: two matched single-ended biquads share one bias tree and drive the outputs through source followers. Each biquad holds two reduced-gm transconductors in unity feedback with C1 = 2 C2 (72 pF and 36 pF of cap_mim_m3_1). A transconductor is two cascaded one-third attenuators of four unit pairs each, followed by a weak-inversion main pair with drain cascodes, so its Gm is one ninth of a unit pair's. Every device is nfet_01v8 or pfet_01v8, and the cutoff scales with the reference current sunk from IREF (20 nA at 27 °C, PTAT, for 100 Hz).
 
+On a fresh clone, with the PDK under `$PDK_ROOT`, ngspice and `signoff` installed, these two commands do all the set-up and run the design. The first installs the pinned Python packages of `requirements.txt` and prints the filter's figures at the typical corner, and the second builds everything from source, runs the pytest cases and the whole sign-off, and prints the pending list.
+
+```
+make sim
+make test
+```
+
 ## 1. Block diagram
 
 One side is drawn below. The other side is identical and shares the bias tree and the output buffer.
