@@ -74,5 +74,36 @@ headroom:
 	$(SIGNOFF) sim $(MAIN) headroom --corner ss_0c_1v62
 	$(SIGNOFF) sim $(MAIN) headroom --corner ff_70c_1v98 --at vdd=1.62
 
+# The cap_array deck has no supply, and signoff sim refuses a deck that never
+# reads {vdd} over corners of two supplies, so it runs one crossing at a time.
+
+CROSSINGS := ss_0c_1v98_high ff_70c_1v62_low ss_0c_1v62_low ff_70c_1v98_high \
+             fs_0c_1v62_nom sf_70c_1v98_nom tt_0c_1v98_nom tt_70c_1v62_nom
+BLOCKS    := unit_pair headroom attenuator transconductor bias_tree output_buffer
+comma     := ,
+space     := $(empty) $(empty)
+
+.PHONY: crossings mismatch
+
+crossings:
+	$(SIGNOFF) sim crossings/crossings.toml $(BLOCKS) ac ac_tenth \
+	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 --out build/crossings/blocks
+	@for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/crossings.toml cap_array --corner $$corner \
+	        -j 2 --out build/crossings/cap_array/$$corner || exit 1; \
+	done
+
+mismatch:
+	$(SIGNOFF) sim crossings/mismatch.toml ac --corner $(TYPICAL) \
+	    --samples 30 -j 2 --out build/crossings/cutoff_tt
+	$(SIGNOFF) sim crossings/mismatch.toml ac_tenth --corner $(TYPICAL) \
+	    --samples 30 -j 2 --out build/crossings/cutoff_tenth_tt
+	$(SIGNOFF) sim crossings/mismatch.toml offset --corner $(TYPICAL) \
+	    --samples 30 -j 2 --out build/crossings/offset_tt
+	$(SIGNOFF) sim crossings/mismatch.toml offset --corner ss_0c_1v62 \
+	    --samples 30 -j 2 --out build/crossings/offset_ss
+	$(SIGNOFF) sim crossings/mismatch.toml offset --corner ff_70c_1v98 \
+	    --samples 30 -j 2 --out build/crossings/offset_ff
+
 clean:
 	rm -rf build
