@@ -29,13 +29,23 @@ $(PACKAGES): requirements.txt
 # ----------------------------------------------------------------------------
 # The committed tables are compared with this fresh copy by `signoff run`.
 
-build: build/tables/nfet_01v8.csv
+build: build/tables/nfet_01v8.csv layout
 
 build/tables/nfet_01v8.csv: sizing/sweep.py $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out build/tables
 
 tables: $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out sizing/tables
+
+# The GDS of the drawn core is built here and never committed, only its picture.
+
+.PHONY: layout picture
+
+layout: $(PACKAGES)
+	$(PYTHON) layout/transconductor.py --out build/gds/transconductor.gds
+
+picture: layout
+	$(PYTHON) layout/render.py --gds build/gds/transconductor.gds --out doc/transconductor.png
 
 # ----------------------------------------------------------------------------
 # Main job: the filter at the typical corner

@@ -12,8 +12,4 @@ xunit_b   VDD  VSS  INN   OUTN  OUTN  NB  unit_pair area={area}
 xunit_c   VDD  VSS  OUTN  OUTP  OUTP  NB  unit_pair area={area}
 xunit_d   VDD  VSS  OUTP  OUTN  OUTN  NB  unit_pair area={area}
 
-* estimated wiring
-cw_outp   OUTP  VSS  5f
-cw_outn   OUTN  VSS  5f
-
 .ends attenuator

@@ -15,7 +15,4 @@ xatt2     VDD  VSS  A1P   A1N   A2P   A2N   IB  attenuator area=200
 * main pair
 xmain     VDD  VSS  A2P   A2N   OUT   IB  PCAS  main_ota
 
-* estimated wiring
-cw_ib     IB    VSS   5f
-
 .ends transconductor

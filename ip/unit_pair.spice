@@ -47,9 +47,4 @@ xsink_1   SK1   NB    SK2   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as
 xsink_2   SK2   NB    SK3   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xsink_3   SK3   NB    VSS   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* estimated wiring
-cw_cs     CS    VSS   2f
-cw_dd     DD    VSS   2f
-cw_gl     GL    VSS   2f
-
 .ends unit_pair

@@ -1,0 +1,679 @@
+#!/usr/bin/env python3
+# ============================================================================
+# transconductor.py   Drawn core of the reduced-gm transconductor
+# ============================================================================
+"""Draw the cell transconductor in gdstk and write it as GDS.
+
+Every length is in nanometres on the 5 nm grid.  Devices and wires are
+placed by hand, and each helper below draws one device, array or wire.
+"""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# ----------------------------------------------------------------------------
+# Kit layers and rules
+# ----------------------------------------------------------------------------
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5)}
+
+GRID    = 5
+CUT     = 170       # licon and mcon
+SD      = 360       # source or drain between two fingers
+HEAD    = 500       # poly beyond the diffusion for a gate contact
+END     = 400       # diffusion beyond the gate of a strip, with its contact
+WIRE    = 300       # signal wire on met1 and met2
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+# The sizes of the schematics.  Each is drawn from its constant here only.
+
+IN_L        = 4000
+LONG_L      = 20000
+LOAD_W      = 500
+BIAS_W      = 2000      # tails, sinks, returns and the NB diode
+FOLLOW_W    = 1000
+FOLLOW_L    = 4000      # unit pair follower, the main one is LONG_L
+MAIN_TAIL_W = 2000
+CASCODE_W   = 5000      # four fingers make W = 20
+CASCODE_L   = 2000
+FEED_W      = 1000
+DIODE_W     = 1000      # cascode bias diode of the main OTA
+
+
+class Drawing:
+    """Shapes of one GDS cell."""
+
+    def __init__(self, library, name):
+        self.cell = library.new_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            assert value % GRID == 0, f"{layer} off grid at {value}"
+        number, kind = LAYER[layer]
+        self.cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                                      (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                                      layer=number, datatype=kind))
+
+    def label(self, layer, text, x, y):
+        number, kind = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=kind))
+
+    def place(self, drawing, x, y):
+        self.cell.add(gdstk.Reference(drawing.cell, (x / 1000, y / 1000)))
+
+    # ------------------------------------------------------------------------
+    # Cuts and wires
+    # ------------------------------------------------------------------------
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Centred array of square cuts inside a box.  Returns the cut span."""
+        pitch = size + space
+        nx = max(1, (x1 - x0 - size) // pitch + 1)
+        ny = max(1, (y1 - y0 - size) // pitch + 1)
+        left = x0 + snap((x1 - x0 - nx * pitch + space) / 2)
+        bottom = y0 + snap((y1 - y0 - ny * pitch + space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return left, bottom, left + nx * pitch - space, bottom + ny * pitch - space
+
+    def mcon(self, x, y):
+        """li1 to met1 on li1 drawn elsewhere."""
+        self.box("mcon", x - 85, y - 85, x + 85, y + 85)
+        self.box("met1", x - 145, y - 145, x + 145, y + 145)
+
+    def via(self, x, y):
+        self.box("via", x - 75, y - 75, x + 75, y + 75)
+        self.box("met1", x - 160, y - 160, x + 160, y + 160)
+        self.box("met2", x - 160, y - 160, x + 160, y + 160)
+
+    def via2(self, x, y):
+        self.box("via2", x - 100, y - 100, x + 100, y + 100)
+        self.box("met2", x - 185, y - 185, x + 185, y + 185)
+        self.box("met3", x - 165, y - 165, x + 165, y + 165)
+
+    def vline(self, x, y0, y1, layer="met1"):
+        self.box(layer, x - WIRE // 2, min(y0, y1) - WIRE // 2, x + WIRE // 2, max(y0, y1) + WIRE // 2)
+
+    def hline(self, y, x0, x1, layer="met2"):
+        self.box(layer, min(x0, x1) - WIRE // 2, y - WIRE // 2, max(x0, x1) + WIRE // 2, y + WIRE // 2)
+
+    def jog(self, y, x0, x1):
+        """met2 from one met1 wire to another, with a via at each end."""
+        self.hline(y, x0, x1)
+        self.via(x0, y)
+        self.via(x1, y)
+
+    # ------------------------------------------------------------------------
+    # Contacts to diffusion and poly
+    # ------------------------------------------------------------------------
+
+    def column(self, x, y0, y1, metal=True):
+        """Vertical licon column on diffusion with li1, and met1 over it."""
+        left, bottom, right, top = self.cuts("licon", CUT, CUT, x - 85, y0, x + 85, y1)
+        self.box("li", x - 85, bottom - 80, x + 85, top + 80)
+        if metal:
+            left, bottom, right, top = self.cuts("mcon", CUT, 190, x - 85, bottom - 80, x + 85, top + 80)
+            self.box("met1", x - 115, bottom - 60, x + 115, top + 60)
+        return bottom - 80, top + 80
+
+    def head(self, x0, x1, y):
+        """Row of poly contacts centred on y between x0 and x1, with npc and li1."""
+        left, bottom, right, top = self.cuts("licon", CUT, CUT, x0 + 80, y - 85, x1 - 80, y + 85)
+        self.box("poly", x0, y - 165, x1, y + 165)
+        self.box("npc", left - 100, y - 185, right + 100, y + 185)
+        self.box("li", left - 80, y - 85, right + 80, y + 85)
+
+    def tap_row(self, kind, x0, x1, y, rail=False):
+        """Substrate (p) or well (n) tap row centred on y, li1 along it."""
+        self.box("tap", x0, y - 200, x1, y + 200)
+        self.box("psdm" if kind == "p" else "nsdm", x0, y - 330, x1, y + 330)
+        self.cuts("licon", CUT, CUT, x0 + 100, y - 85, x1 - 100, y + 85)
+        self.box("li", x0, y - 85, x1, y + 85)
+        if rail:
+            self.cuts("mcon", CUT, 190, x0 + 100, y - 85, x1 - 100, y + 85)
+            self.box("met1", x0, y - 300, x1, y + 300)
+
+    # ------------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------------
+
+    def fingers(self, kind, x0, y0, w, l, heads):
+        """Row of gates on one diffusion, with a gate contact 'top', 'bottom' or None.
+
+        Returns the x of each source or drain column and of each gate centre.
+        """
+        count = len(heads)
+        x1 = x0 + count * l + (count + 1) * SD
+        y1 = y0 + w
+        self.box("diff", x0, y0, x1, y1)
+        self.box("nsdm" if kind == "n" else "psdm", x0 - 130, y0 - 130, x1 + 130, y1 + 130)
+        columns = [x0 + SD // 2 + k * (l + SD) for k in range(count + 1)]
+        gates = [x0 + SD + k * (l + SD) + l // 2 for k in range(count)]
+        for x in columns:
+            self.column(x, y0 + 60, y1 - 60)
+        for x, side in zip(gates, heads):
+            bottom, top = y0 - 130, y1 + 130
+            if side == "top":
+                top = y1 + HEAD
+                self.head(x - l // 2, x + l // 2, y1 + 335)
+            elif side == "bottom":
+                bottom = y0 - HEAD
+                self.head(x - l // 2, x + l // 2, y0 - 335)
+            self.box("poly", x - l // 2, bottom, x + l // 2, top)
+        return columns, gates
+
+    def strips(self, kind, x0, y0, widths, pitch, l, head):
+        """Strips under one gate of length l, each strip a device of its own.
+
+        Returns the left pads, the right pads and the y of the gate contacts.
+        A pad is the x, bottom and top of its li1.
+        """
+        x1 = x0 + 2 * END + l
+        bottoms = [y0 + k * pitch for k in range(len(widths))]
+        tops = [b + w for b, w in zip(bottoms, widths)]
+        left, right = [], []
+        for bottom, top in zip(bottoms, tops):
+            self.box("diff", x0, bottom, x1, top)
+            for x, pads in ((x0 + 200, left), (x1 - 200, right)):
+                low, high = self.column(x, bottom + 60, top - 60, metal=False)
+                pads.append((x, low, high))
+        self.box("nsdm" if kind == "n" else "psdm", x0 - 130, y0 - 130, x1 + 130, tops[-1] + 130)
+        gate_bottom, gate_top = y0 - 130, tops[-1] + 130
+        if head == "top":
+            gate_top, head_y = tops[-1] + HEAD, tops[-1] + 335
+        else:
+            gate_bottom, head_y = y0 - HEAD, y0 - 335
+        self.box("poly", x0 + END, gate_bottom, x0 + END + l, gate_top)
+        self.head(x0 + END, x0 + END + l, head_y)
+        return left, right, head_y
+
+    def jumper(self, first, second):
+        """li1 between two strip pads on the same side."""
+        x = first[0]
+        self.box("li", x - 85, min(first[1], second[1]), x + 85, max(first[2], second[2]))
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def middle(pad):
+    return (pad[1] + pad[2]) // 2
+
+
+# ----------------------------------------------------------------------------
+# Input quad
+# ----------------------------------------------------------------------------
+# Every input pair is drawn as two rows of four fingers, ABBA over BAAB, so
+# the two devices are interdigitated in each row and share one centroid in x
+# and in y.  A is the device on the positive input.  The met1 lines of the
+# two gates and the two drains run over the four inner gates, in the order
+# DB, A, B, DA.  The main pair's rows also get a dummy finger at each end, on
+# diffusion of its own with every terminal on VSS, which LVS drops.
+
+QUAD_GAP = 1100
+DUMMY_W  = 2 * SD + IN_L + 270     # a dummy finger and its spacing
+
+
+def quad(d, x0, y0, w, dummies):
+    inner = x0 + (DUMMY_W if dummies else 0)
+    rows = (y0, y0 + w + QUAD_GAP)
+    heads = ["bottom", "top", "top", "bottom"]
+    for y in rows:
+        columns, gates = d.fingers("n", inner, y, w, IN_L, heads)
+    left, right = gates[0] - IN_L // 2, gates[3] + IN_L // 2
+    row1_top, row2_top = rows[0] + w, rows[1] + w
+
+    # gate wiring: A below and above the array, B between the rows
+    d.box("li", left, y0 - 420, right, y0 - 250)
+    d.box("li", left, row1_top + 250, right, rows[1] - 250)
+    d.box("npc", left, row1_top + 150, right, rows[1] - 150)
+    d.box("li", left, row2_top + 250, right, row2_top + 420)
+    line_db, line_a, line_b, line_da = gates
+    d.mcon(line_a, y0 - 335)
+    d.mcon(line_a, row2_top + 335)
+    d.mcon(line_b, (row1_top + rows[1]) // 2)
+
+    # drain and source straps, three to a row
+    straps = {}
+    for row, y in enumerate(rows):
+        names = ["da", "cs", "db", "cs", "da"] if row == 0 else ["db", "cs", "da", "cs", "db"]
+        for k, net in enumerate(("da", "db", "cs")):
+            strap_y = y + snap(w * (k + 1) / 4)
+            xs = [x for x, name in zip(columns, names) if name == net]
+            xs += {"da": [line_da], "db": [line_db], "cs": []}[net]
+            d.hline(strap_y, min(xs), max(xs))
+            for x in xs:
+                d.via(x, strap_y)
+            straps[row, net] = strap_y
+    for x in (columns[1], columns[3]):
+        d.box("met1", x - 115, row1_top - 200, x + 115, rows[1] + 200)
+
+    # dummies: separate diffusion, every terminal on VSS
+    if dummies:
+        for y in rows:
+            d.box("nsdm", x0 - 130, y - 130, inner + 4 * IN_L + 5 * SD + DUMMY_W + 130, y + w + 130)
+        for x in (x0, inner + 4 * IN_L + 5 * SD + 270):
+            for y, side in zip(rows, ("bottom", "top")):
+                ends, (gate,) = d.fingers("n", x, y, w, IN_L, [side])
+                head_y = y - 335 if side == "bottom" else y + w + 335
+                d.box("li", ends[0] - 85, head_y - 85, gate, head_y + 85)
+                d.mcon(ends[0], head_y)
+            for end in ends:
+                d.vline(end, 400, row2_top + 335)
+
+    return {"gates": gates, "columns": columns, "straps": straps, "top": row2_top,
+            "lines": {"db": (line_db, straps[0, "db"]), "a": (line_a, y0 - 335),
+                      "b": (line_b, (row1_top + rows[1]) // 2), "da": (line_da, straps[0, "da"])}}
+
+
+# ----------------------------------------------------------------------------
+# Load stacks and damping capacitor
+# ----------------------------------------------------------------------------
+# Each side's six W=0.5 L=20 pfet_01v8 run as a serpentine of strips under
+# one gate, the diode side below the output side, mirrored about the VDD
+# strips between them.  So device k of both sides is drawn in the same
+# orientation, side by side.
+
+LOAD_PITCH = 1000
+TRACKS     = 5
+
+
+def loads(d, gx, l0):
+    left, right, head_y = d.strips("p", gx - END, l0, [LOAD_W] * 12, LOAD_PITCH, LONG_L, "bottom")
+    for k in (1, 3, 7, 9):
+        d.jumper(left[k], left[k + 1])
+    for k in range(0, 12, 2):
+        d.jumper(right[k], right[k + 1])
+    d.jumper(left[5], left[6])
+    return {"dd": left[0], "vdd": left[5], "out": left[11], "gl": head_y}
+
+
+def track(l0, k):
+    """y of bus track k, over the load stacks."""
+    return l0 + 2250 + 1500 * k
+
+
+def well_and_rail(d, width, l0):
+    d.box("nwell", 0, l0 - 600, width, l0 + 12500)
+    d.tap_row("n", 180, width - 180, l0 + 12100)
+    d.box("nsdm", 0, l0 + 11770, width, l0 + 12430)
+    d.box("met1", 0, l0 + 11800, width, l0 + 12400)
+    d.cuts("mcon", CUT, 190, 280, l0 + 12015, width - 280, l0 + 12185)
+    d.box("met2", 0, l0 + 11850, width, l0 + 12350)
+    d.cuts("via", 150, 170, 100, l0 + 11950, width - 100, l0 + 12250)
+
+
+def damping_cap(d, x0, l0, island_x):
+    """0.8 pF cap_mim_m3_1 over the cell: top plate to DD, bottom plate to VDD.
+
+    The met3 bottom plate reaches the VDD rail, where it meets met2 through a
+    row of via2 beside the capm.  The top plate (capm, met4) comes down to a
+    met3 island over the DD line, 1.4 um below the capm.
+    """
+    bottom, top = l0 - 8500, l0 + 11500
+    d.box("capm", x0, bottom, x0 + 20000, top)
+    d.box("met4", x0, bottom, x0 + 20000, top)
+    d.box("met3", x0 - 140, bottom - 140, x0 + 20140, l0 + 12400)
+    d.cuts("via3", 200, 1800, x0 + 400, bottom + 400, x0 + 19600, top - 400)
+    d.cuts("via2", 200, 200, x0, l0 + 12000, x0 + 20000, l0 + 12200)
+
+    island = bottom - 1400
+    d.box("met3", island_x - 300, island - 1000, island_x + 300, island)
+    d.box("via3", island_x - 100, island - 400, island_x + 100, island - 200)
+    d.box("met4", island_x - 300, island - 500, island_x + 300, bottom)
+    d.via2(island_x, island - 760)
+    d.box("met2", island_x - 185, island - 1360, island_x + 185, island - 760)
+    d.via(island_x, island - 1200)
+
+
+# ----------------------------------------------------------------------------
+# Unit pair
+# ----------------------------------------------------------------------------
+# Bottom to top: substrate rail, input quad, tail and follower sinks under
+# one NB gate, the level-shift follower, and the load stacks in the n-well
+# under the VDD rail.  The damping MIM covers the upper part of the cell, so
+# everything under it is wired on li1, met1 and met2 only.
+
+UNIT_W = 22600
+UNIT_GX = 1200
+SPINE = 300
+
+
+def unit_pair(library, area):
+    d = Drawing(library, f"unit_pair_{area}")
+    w = area * 1000 // 16
+    q = quad(d, 2400, 1400, w, dummies=False)
+    top = q["top"]
+    s0 = top + 1650
+    y_follow = s0 + 13900
+    l0 = y_follow + 2000
+    lines = {name: x for name, (x, y) in q["lines"].items()}
+    lines.update(nb=11300, cs=21400, gl=UNIT_GX - 200)
+
+    # substrate taps
+    d.tap_row("p", 0, UNIT_W, 400, rail=True)
+    for y in (top + 1000, s0 + 13000):
+        d.tap_row("p", 0, UNIT_W, y)
+        d.mcon(SPINE, y)
+    d.vline(SPINE, 400, s0 + 13000)
+
+    # tail and follower sinks: tail, sink_3 ... sink_0 from the bottom
+    left, right, nb_y = d.strips("n", UNIT_GX - END, s0, [BIAS_W] * 5, 2500, LONG_L, "top")
+    d.jumper(left[0], left[1])
+    d.jumper(right[1], right[2])
+    d.jumper(left[2], left[3])
+    d.jumper(right[3], right[4])
+    vss_y = (left[0][2] + left[1][1]) // 2
+    d.box("li", SPINE - 85, vss_y - 85, left[0][0], vss_y + 85)
+    d.mcon(SPINE, vss_y)
+    tail_y = middle(right[0])
+    d.hline(q["straps"][0, "cs"], q["columns"][3], lines["cs"])
+    d.via(lines["cs"], q["straps"][0, "cs"])
+    d.vline(lines["cs"], q["straps"][0, "cs"], tail_y)
+    d.mcon(lines["cs"], tail_y)
+    gl_y = middle(left[4])
+    d.mcon(lines["gl"], gl_y)
+    d.mcon(lines["nb"], nb_y)
+
+    # level-shift follower: GL on the left, VDD on the right, gate on DD
+    ends, (gate,) = d.fingers("n", lines["gl"] - SD // 2, y_follow, FOLLOW_W, FOLLOW_L, ["bottom"])
+    d.mcon(2400, y_follow - 335)
+    d.jog(y_follow - 335, 2400, lines["da"])
+    d.jog(y_follow + 500, SPINE, ends[1])
+
+    # load stacks, GL, DD and OUT
+    well_and_rail(d, UNIT_W, l0)
+    pads = loads(d, UNIT_GX, l0)
+    d.box("li", lines["gl"] - 85, pads["gl"] - 85, UNIT_GX + 200, pads["gl"] + 85)
+    d.mcon(lines["gl"], pads["gl"])
+    d.vline(lines["gl"], gl_y, pads["gl"])
+    vdd_y = middle(pads["vdd"]) + 500
+    d.box("li", SPINE - 85, vdd_y - 85, pads["vdd"][0], vdd_y + 85)
+    d.mcon(SPINE, vdd_y)
+    d.vline(SPINE, y_follow + 500, l0 + 12100)
+    for net, line in (("dd", "da"), ("out", "db")):
+        y = middle(pads[net])
+        d.mcon(pads[net][0], y)
+        d.jog(y, pads[net][0], lines[line])
+
+    # lines up to the bus tracks
+    d.vline(lines["db"], q["lines"]["db"][1], middle(pads["out"]))
+    d.vline(lines["a"], q["lines"]["a"][1], track(l0, TRACKS - 1))
+    d.vline(lines["b"], q["lines"]["b"][1], track(l0, TRACKS - 1))
+    d.vline(lines["da"], q["lines"]["da"][1], middle(pads["dd"]))
+    d.vline(lines["nb"], nb_y, track(l0, TRACKS - 1))
+
+    damping_cap(d, 1300, l0, lines["da"])
+    pins = {"out": lines["db"], "inp": lines["a"], "inn": lines["b"], "nb": lines["nb"]}
+    return d, pins, l0, l0 + 12500
+
+
+# ----------------------------------------------------------------------------
+# Main OTA
+# ----------------------------------------------------------------------------
+# The same column as a unit pair, with the quad's dummies, the drain
+# cascodes over the quad, the tail, cascode-bias return and follower sinks
+# under one NB gate (with the transconductor's own NB diode at the bottom),
+# the cascode bias diode, the two-device follower, and the cascode bias feed
+# in the n-well below the load stacks.
+
+MAIN_W  = 29400
+MAIN_GX = 1700
+
+
+def main_ota(library, l0):
+    d = Drawing(library, "main_ota")
+    w = 200 * 1000 // 16
+    q = quad(d, 810, 1400, w, dummies=True)
+    top = q["top"]
+    lines = {name: x for name, (x, y) in q["lines"].items()}
+    lines.update(cs=q["columns"][1], nb=q["columns"][2], cb=q["columns"][3],
+                 pcas=6000, gl=MAIN_GX - 200, vss=MAIN_GX + LONG_L + 200)
+    right = lines["vss"]
+
+    # drain cascodes, four fingers each: CN|OUT on the left, CP|DD on the right
+    cr = top + 1600
+    halves = {}
+    for name, x in (("n", 4440), ("p", 15160)):
+        columns, gates = d.fingers("n", x, cr, CASCODE_W, CASCODE_L, ["top"] * 4)
+        halves[name] = columns
+    d.box("li", halves["n"][0], cr + CASCODE_W + 250, halves["p"][-1], cr + CASCODE_W + 420)
+    low, high = cr + CASCODE_W // 4, cr + 3 * CASCODE_W // 4
+    for name, line in (("n", "db"), ("p", "da")):
+        columns = halves[name]
+        d.hline(low, columns[0], columns[-1])
+        d.hline(high, columns[1], columns[3])
+        for x in columns[0::2]:
+            d.via(x, low)
+        for x in columns[1::2]:
+            d.via(x, high)
+        d.via(lines[line], low)
+        d.via(lines[line], high)
+        d.vline(lines[line], q["lines"][line][1], low)
+    cb_y = cr + CASCODE_W + 335
+    d.mcon(lines["cb"], cb_y)
+
+    # substrate taps
+    s0 = cr + 6900
+    s_bias = s0 + 25700
+    s_follow = s_bias + 4100
+    taps = (400, top + 1000, cr + 6000, s0 + 25100, s_bias + 3500)
+    for y in taps:
+        d.tap_row("p", 0, MAIN_W, y, rail=(y == 400))
+        d.mcon(SPINE, y)
+    d.vline(SPINE, 400, taps[-1])
+
+    # NB gate: IB diode, tail, return of the cascode bias, follower sinks
+    widths = [BIAS_W, MAIN_TAIL_W] + [BIAS_W] * 8
+    left, right_pads, nb_y = d.strips("n", MAIN_GX - END, s0, widths, 2500, LONG_L, "bottom")
+    for k in (1, 3, 5, 7):
+        d.jumper(left[k], left[k + 1])
+    for k in (0, 2, 4, 6, 8):
+        d.jumper(right_pads[k], right_pads[k + 1])
+    d.box("li", lines["gl"] - 85, nb_y - 85, MAIN_GX + 200, nb_y + 85)
+    d.box("li", lines["gl"] - 85, nb_y, lines["gl"] + 85, left[0][2])
+    d.mcon(lines["nb"], nb_y)
+    vss_y = (right_pads[0][2] + right_pads[1][1]) // 2
+    d.mcon(right, vss_y)
+    d.vline(right, taps[2], vss_y)
+    d.mcon(right, taps[2])
+    vss_y = (left[5][2] + left[6][1]) // 2
+    d.box("li", SPINE - 85, vss_y - 85, lines["gl"], vss_y + 85)
+    d.mcon(SPINE, vss_y)
+    cs_y = (left[1][2] + left[2][1]) // 2
+    d.mcon(lines["gl"], cs_y)
+    d.jog(cs_y, lines["gl"], lines["cs"])
+    gl_y = middle(left[9])
+    d.mcon(lines["gl"], gl_y)
+
+    # cascode bias diode: bias_1 (CS on the right), bias_0 (CB on the right)
+    left, right_pads, cb_head = d.strips("n", MAIN_GX - END, s_bias, [DIODE_W] * 2, 1500, LONG_L, "top")
+    d.jumper(left[0], left[1])
+    d.box("li", MAIN_GX + LONG_L - 200, cb_head - 85, right + 85, cb_head + 85)
+    d.box("li", right - 85, right_pads[1][1], right + 85, cb_head)
+    d.mcon(lines["cb"], cb_head)
+    y = middle(right_pads[0])
+    d.mcon(right, y)
+    d.jog(y, right, lines["cs"])
+    d.vline(lines["cs"], q["straps"][1, "cs"], y)
+
+    # level-shift follower: follow_1 (GL on the left), follow_0 (VDD on the left)
+    left, right_pads, dd_head = d.strips("n", MAIN_GX - END, s_follow, [FOLLOW_W] * 2, 1500, LONG_L, "top")
+    d.jumper(right_pads[0], right_pads[1])
+    d.mcon(lines["gl"], middle(left[0]))
+    vdd_y = middle(left[1])
+    d.box("li", SPINE - 85, vdd_y - 85, lines["gl"], vdd_y + 85)
+    d.mcon(SPINE, vdd_y)
+    d.vline(SPINE, vdd_y, l0 + 12100)
+    d.mcon(lines["da"], dd_head)
+
+    # cascode bias feed in the n-well: feed_3 (CB) ... feed_0 (VDD), on the right
+    well_bottom = s_follow + 3200
+    d.box("nwell", 0, well_bottom, MAIN_W, l0)
+    left, right_pads, pcas_y = d.strips("p", MAIN_GX - END, well_bottom + 700, [FEED_W] * 4, 1500, LONG_L, "bottom")
+    d.jumper(left[0], left[1])
+    d.jumper(right_pads[1], right_pads[2])
+    d.jumper(left[2], left[3])
+    d.mcon(lines["pcas"], pcas_y)
+    well_tap = well_bottom + 700 + 6000 + 400
+    d.tap_row("n", 180, MAIN_W - 180, well_tap)
+    d.mcon(SPINE, well_tap)
+    y = middle(right_pads[0])
+    d.mcon(right, y)
+    d.jog(y, right, lines["cb"])
+    d.vline(lines["cb"], cb_y, y)
+    feed_vdd = middle(right_pads[3])
+    d.mcon(right, feed_vdd)
+    d.jog(feed_vdd, right, SPINE)
+
+    # load stacks, GL, DD and OUT
+    well_and_rail(d, MAIN_W, l0)
+    pads = loads(d, MAIN_GX, l0)
+    d.box("li", lines["gl"] - 85, pads["gl"] - 85, MAIN_GX + 200, pads["gl"] + 85)
+    d.mcon(lines["gl"], pads["gl"])
+    d.vline(lines["gl"], gl_y, pads["gl"])
+    vdd_y = middle(pads["vdd"]) + 500
+    d.box("li", SPINE - 85, vdd_y - 85, pads["vdd"][0], vdd_y + 85)
+    d.mcon(SPINE, vdd_y)
+    for net, line in (("dd", "da"), ("out", "db")):
+        y = middle(pads[net])
+        d.mcon(pads[net][0], y)
+        d.jog(y, pads[net][0], lines[line])
+        d.vline(lines[line], high, y)
+
+    # lines up to the bus tracks
+    for name, start in (("a", q["lines"]["a"][1]), ("b", q["lines"]["b"][1]), ("nb", nb_y), ("pcas", pcas_y)):
+        d.vline(lines[name], start, track(l0, TRACKS - 1))
+
+    damping_cap(d, MAIN_GX, l0, lines["da"])
+    pins = {"inp": lines["a"], "inn": lines["b"], "nb": lines["nb"], "pcas": lines["pcas"], "out": lines["db"]}
+    return d, pins
+
+
+# ----------------------------------------------------------------------------
+# Attenuators
+# ----------------------------------------------------------------------------
+# Four unit pairs in a row.  The input-position pairs (a, b) sit at the ends
+# and the feedback-position pairs (c, d) in the middle, so both groups share
+# the centroid of the row.  Each pair's gate, output and NB lines meet the
+# row's bus tracks with one via each, as listed here.
+
+BUS = ["nb", "in_p", "in_n", "out_p", "out_n"]
+
+ATTENUATOR = [
+    # position  INP       INN       OUT
+    ("a",       "in_p",   "out_p",  "out_p"),
+    ("c",       "out_n",  "out_p",  "out_p"),
+    ("d",       "out_p",  "out_n",  "out_n"),
+    ("b",       "in_n",   "out_n",  "out_n"),
+]
+
+
+def attenuator(top, unit, x0, y0):
+    cell, pins, l0, height = unit
+    for k, (name, inp, inn, out) in enumerate(ATTENUATOR):
+        x = x0 + k * UNIT_W
+        top.place(cell, x, y0)
+        for pin, bus in (("inp", inp), ("inn", inn), ("out", out), ("nb", "nb")):
+            top.via(x + pins[pin], y0 + track(l0, BUS.index(bus)))
+    return {bus: y0 + track(l0, k) for k, bus in enumerate(BUS)}
+
+
+# ----------------------------------------------------------------------------
+# Transconductor
+# ----------------------------------------------------------------------------
+# The first attenuator's row lies under the second's, and the main OTA stands
+# beside both, its bus tracks level with the second row's.  A channel on the
+# left carries IB and the first attenuator's outputs up to the second row.
+
+CHANNEL = 3500
+LINE_NB, LINE_A1P, LINE_A1N, LINE_VDD = 500, 1100, 1700, 2900
+
+
+def transconductor(library):
+    small = unit_pair(library, 50)
+    large = unit_pair(library, 200)
+    row_height = small[3]
+    main_l0 = row_height + large[2]
+    main, main_pins = main_ota(library, main_l0)
+
+    top = Drawing(library, "transconductor")
+    row_end = CHANNEL + 4 * UNIT_W
+    main_x = row_end + 600
+    right_edge = main_x + MAIN_W
+    height = row_height + large[3]
+
+    first = attenuator(top, small, CHANNEL, 0)
+    second = attenuator(top, large, CHANNEL, row_height)
+    top.place(main, main_x, 0)
+
+    # bus tracks of the rows
+    for bus in ("nb", "out_p", "out_n"):
+        top.hline(first[bus], {"nb": LINE_NB, "out_p": LINE_A1P, "out_n": LINE_A1N}[bus], row_end - WIRE)
+    for bus in ("in_p", "in_n"):
+        top.hline(first[bus], WIRE // 2, row_end - WIRE)
+        top.hline(second[bus], {"in_p": LINE_A1P, "in_n": LINE_A1N}[bus], row_end - WIRE)
+    for bus, pin in (("nb", "nb"), ("out_p", "inp"), ("out_n", "inn")):
+        x = main_x + main_pins[pin]
+        top.hline(second[bus], LINE_NB if bus == "nb" else CHANNEL, x)
+        top.via(x, second[bus])
+    for k, pin in ((1, "pcas"), (2, "out")):
+        x = main_x + main_pins[pin]
+        top.hline(second[BUS[k]], x, right_edge - WIRE // 2)
+        top.via(x, second[BUS[k]])
+
+    # channel: IB, first attenuator outputs, VDD
+    for x, low, high in ((LINE_NB, first["nb"], second["nb"]), (LINE_A1P, first["out_p"], second["in_p"]),
+                         (LINE_A1N, first["out_n"], second["in_n"])):
+        top.vline(x, low, high)
+        top.via(x, low)
+        top.via(x, high)
+    rails = (small[2] + 12100, height - 400)
+    top.vline(LINE_VDD, *rails)
+    for y in rails:
+        top.box("met1", LINE_VDD, y - 300, CHANNEL, y + 300)
+
+    # between the rows and the main OTA: rails and well
+    top.box("met1", row_end, 100, main_x, 700)
+    top.box("met1", row_end, row_height + 100, main_x + SPINE + 150, row_height + 700)
+    top.box("met1", row_end, height - 700, main_x, height - 100)
+    top.box("nwell", row_end, row_height + large[2] - 600, main_x, height)
+
+    # ports
+    top.label("met1", "VSS", CHANNEL + 1000, 400)
+    top.label("met1", "VDD", CHANNEL + 1000, height - 400)
+    top.label("met2", "INP", 300, first["in_p"])
+    top.label("met2", "INN", 2300, first["in_n"])
+    top.label("met1", "IB", LINE_NB, (first["nb"] + second["nb"]) // 2)
+    top.label("met2", "PCAS", right_edge - 2300, second["in_p"])
+    top.label("met2", "OUT", right_edge - 300, second["in_n"])
+    return top, (right_edge, height)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=Path("build/gds/transconductor.gds"))
+    args = parser.parse_args()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top, (width, height) = transconductor(library)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    print(f"{args.out}: {width / 1000:.2f} um x {height / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
