@@ -607,15 +607,15 @@ LINE_NB, LINE_A1P, LINE_A1N, LINE_VDD = 500, 1100, 1700, 2900
 def transconductor(library):
     small = unit_pair(library, 50)
     large = unit_pair(library, 200)
-    row_height = small[3]
-    main_l0 = row_height + large[2]
-    main, main_pins = main_ota(library, main_l0)
+    _, _, small_l0, row_height = small
+    _, _, large_l0, large_height = large
+    main, main_pins = main_ota(library, row_height + large_l0)
 
     top = Drawing(library, "transconductor")
     row_end = CHANNEL + 4 * UNIT_W
     main_x = row_end + 600
     right_edge = main_x + MAIN_W
-    height = row_height + large[3]
+    height = row_height + large_height
 
     first = attenuator(top, small, CHANNEL, 0)
     second = attenuator(top, large, CHANNEL, row_height)
@@ -631,10 +631,13 @@ def transconductor(library):
         x = main_x + main_pins[pin]
         top.hline(second[bus], LINE_NB if bus == "nb" else CHANNEL, x)
         top.via(x, second[bus])
-    for k, pin in ((1, "pcas"), (2, "out")):
+
+    # the main OTA's own tracks, level with the second row's input tracks
+    own = {"pcas": second["in_p"], "out": second["in_n"]}
+    for pin, y in own.items():
         x = main_x + main_pins[pin]
-        top.hline(second[BUS[k]], x, right_edge - WIRE // 2)
-        top.via(x, second[BUS[k]])
+        top.hline(y, x, right_edge - WIRE // 2)
+        top.via(x, y)
 
     # channel: IB, first attenuator outputs, VDD
     for x, low, high in ((LINE_NB, first["nb"], second["nb"]), (LINE_A1P, first["out_p"], second["in_p"]),
@@ -642,7 +645,7 @@ def transconductor(library):
         top.vline(x, low, high)
         top.via(x, low)
         top.via(x, high)
-    rails = (small[2] + 12100, height - 400)
+    rails = (small_l0 + 12100, height - 400)
     top.vline(LINE_VDD, *rails)
     for y in rails:
         top.box("met1", LINE_VDD, y - 300, CHANNEL, y + 300)
@@ -651,7 +654,7 @@ def transconductor(library):
     top.box("met1", row_end, 100, main_x, 700)
     top.box("met1", row_end, row_height + 100, main_x + SPINE + 150, row_height + 700)
     top.box("met1", row_end, height - 700, main_x, height - 100)
-    top.box("nwell", row_end, row_height + large[2] - 600, main_x, height)
+    top.box("nwell", row_end, row_height + large_l0 - 600, main_x, height)
 
     # ports
     top.label("met1", "VSS", CHANNEL + 1000, 400)
@@ -659,8 +662,8 @@ def transconductor(library):
     top.label("met2", "INP", 300, first["in_p"])
     top.label("met2", "INN", 2300, first["in_n"])
     top.label("met1", "IB", LINE_NB, (first["nb"] + second["nb"]) // 2)
-    top.label("met2", "PCAS", right_edge - 2300, second["in_p"])
-    top.label("met2", "OUT", right_edge - 300, second["in_n"])
+    top.label("met2", "PCAS", right_edge - 2300, own["pcas"])
+    top.label("met2", "OUT", right_edge - 300, own["out"])
     return top, (right_edge, height)
 
 
