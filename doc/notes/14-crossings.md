@@ -28,6 +28,8 @@ The runs were made from the project root with `make crossings`, which runs these
 
 The second command runs once for each of the eight names. The capacitor bench has no supply, and `signoff sim` refuses a deck that never reads `{vdd}` over corners of two supplies, so that bench runs one crossing at a time. The netlists were those of commit cedb46f (`git log -1 --format=%h -- ip/`), with no local change in ip/ or benches/ while the runs were made.
 
+The next commit of ip/ (e14d4c6) removed the transconductor's estimated wire capacitors. The transconductor, ac and ac_tenth benches were repeated at the eight crossings from a clean checkout of commit 466ac11, whose ip/ is that of e14d4c6, with `--out build/crossings/repeat`. They gave the same tc_gm_ns, every cutoff within 0.01 Hz and tc_gm_f3db_hz within 0.2 % of the tables below. The other block benches take only DC figures of the transconductor's cells or do not contain them, so the capacitors cannot move their figures.
+
 No run printed an `Error:` line. Every operating point and sweep point converged. The headroom sweeps at 0 °C and 1.98 V (ss_0c_1v98_high and tt_0c_1v98_nom) needed source stepping at 8 and 7 of their points.
 
 ## 14.3 Results
