@@ -131,3 +131,75 @@ def phase_margin_deg(frequency, loop):
     phase = np.degrees(np.unwrap(np.angle(np.asarray(loop))))
     at_crossing = phase[index] + share * (phase[index + 1] - phase[index])
     return (360.0 + at_crossing) % 360.0 - 180.0
+
+
+# ----------------------------------------------------------------------------
+# Output steps
+# ----------------------------------------------------------------------------
+
+def matrix_exponential(matrix):
+    """exp(M) by scaling and squaring of a Taylor series."""
+    matrix = np.asarray(matrix, dtype=float)
+    norm = np.abs(matrix).sum(axis=1).max()
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def lowpass_response(time, signal, cutoff, quality=1 / math.sqrt(2)):
+    """Ideal second-order low-pass driven by a record that is linear between
+    its samples, starting settled at the first sample."""
+    step = sample_step(time)
+    signal = np.asarray(signal, dtype=float)
+    if len(signal) != len(time) or not np.all(np.isfinite(signal)):
+        raise ValueError("signal must be finite and as long as time")
+    if cutoff <= 0 or quality <= 0:
+        raise ValueError("cutoff and quality must be positive")
+    omega = 2 * math.pi * cutoff
+
+    # exact hold of a linear ramp over one step
+    augmented = np.zeros((4, 4))
+    augmented[0, 1] = 1.0
+    augmented[1, 0] = -omega ** 2
+    augmented[1, 1] = -omega / quality
+    augmented[1, 2] = omega ** 2
+    augmented[2, 3] = 1.0 / step
+    transition = matrix_exponential(augmented * step)
+    state_part = transition[:2, :2]
+    level_part = transition[:2, 2]
+    ramp_part = transition[:2, 3]
+
+    state = np.array([signal[0], 0.0])
+    response = np.empty_like(signal)
+    response[0] = state[0]
+    for index in range(1, len(signal)):
+        state = (state_part @ state + level_part * signal[index - 1]
+                 + ramp_part * (signal[index] - signal[index - 1]))
+        response[index] = state[0]
+    return response
+
+
+def largest_step(signal):
+    signal = np.asarray(signal, dtype=float)
+    if len(signal) < 2 or not np.all(np.isfinite(signal)):
+        raise ValueError("record too short or not finite")
+    return float(np.max(np.abs(np.diff(signal))))
+
+
+def step_ratio(time, signal, output, cutoff):
+    """Largest output change between samples over the largest that an ideal
+    low-pass of the given cutoff makes on the same input record."""
+    output = np.asarray(output, dtype=float)
+    if len(output) != len(time):
+        raise ValueError("output must be as long as time")
+    ideal = largest_step(lowpass_response(time, signal, cutoff))
+    if ideal == 0:
+        raise ValueError("input record is flat")
+    return largest_step(output) / ideal

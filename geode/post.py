@@ -49,6 +49,24 @@ BENCHES = {"thd": thd, "transient": transient, "loop": loop}
 
 
 # ----------------------------------------------------------------------------
+# Output steps
+# ----------------------------------------------------------------------------
+# The ideal filter sits at the top of the cutoff row, so that no filter
+# within the specification makes larger steps on the same record.
+
+FASTEST_CUTOFF_HZ = 120.0
+
+
+def record(folder):
+    time, signal, output = measure.read_columns(folder / "record.txt", 3)
+    yield "step_ratio", measure.step_ratio(time, signal, output, FASTEST_CUTOFF_HZ)
+    yield "largest_step_mv", 1e3 * measure.largest_step(output)
+
+
+BENCHES["record"] = record
+
+
+# ----------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------
 
