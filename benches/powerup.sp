@@ -24,7 +24,10 @@ Vdd   VDD   0     pwl(0 0 100u {min(base, vdd)} {100u + slow} {vdd})
 Vss   VSS   0     0
 
 * PTAT reference sunk from the IREF pin
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
+* The sink gives up its current as the pin nears VSS, as a real reference
+* does at its compliance.  An ideal sink pulled the pin to -4.2 V while the
+* supply was still too low for the tree to carry 20 nA.
+Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15*(1 - exp(-max(v(IREF), 0)/0.05))
 Rref  IREF  VSS   1T
 Cref  IREF  VSS   1p
 

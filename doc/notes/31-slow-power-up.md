@@ -47,11 +47,11 @@ A tighter vntol removes the crawl of the first tens of microseconds, but the lon
 
 In the crawls near 20 mV to 40 mV the largest changes sat on the main pair's CS, BD1, CP and CN nodes, and ngspice named BD1 as the trouble node when the smallest step was raised. In the crawls at ff above 0.1 V the bench's ideal reference sink held the IREF pin at −0.56 V and the tree's mirror nodes slewed by 0.2 V below ground. The well junctions are not the cause (the first-cut review found 50 us took over 500 s without them), nor is the reference source's lack of compliance, nor gmin or the iteration limit.
 
-The ideal sink also pulls the IREF pin far below ground on a slow ramp. With the 10 ms ramp from 0 V and the inputs starting at VCM, the pin stood at −2.7 V at 2 ms and −4.2 V at 5 ms (VDD 0.9 V) at tt, so the tree's pfet_01v8 gates saw up to 5 V, and X and OUTF stayed at 0 V until about 8 ms (VDD 1.44 V). A real sink stops at its compliance and the pin's protection clamps it, so the bench is harsher here than the application. The filter still settled.
+The ideal sink also pulls the IREF pin far below ground on a slow ramp. With the 10 ms ramp from 0 V and the inputs starting at VCM, the pin stood at −2.7 V at 2 ms and −4.2 V at 5 ms (VDD 0.9 V) at tt, so the tree's pfet_01v8 gates saw up to 5 V, and X and OUTF stayed at 0 V until about 8 ms (VDD 1.44 V). A real sink stops at its compliance and the pin's protection clamps it. The power-up bench therefore sinks its reference through a compliance term, 1 − exp(−V/50 mV) of the PTAT current above VSS and none below, which keeps the pin at or above VSS (least 83 nV over the first 12 ms of the slow ramp at tt_27c_1v80). The figures of both ramps are those of the ideal sink within 0.01 mV at the three corners, and the run times are the same.
 
 ## Fix
 
-No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) starts its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rises to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The reference, inputs, loads and integration method are those of the supply bench, and every node starts at 0 V.
+No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) starts its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rises to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The inputs, loads and integration method are those of the supply bench, the reference is described below, and every node starts at 0 V.
 
 The figure settle_mv is the largest deviation of X and OUTF of both sides from the bench's VCM, v(cm), over 14.9 ms to 19.9 ms after the end of each ramp (25 ms to 30 ms and 15 ms to 20 ms), on a 10 us step. Each run also prints an error line where the mean of any of those nodes is more than 0.1 V from VCM, where VDD − PCAS leaves 0.8 V to 1.4 V, or where the IREF pin leaves 0.1 V to VDD − 0.6 V.
 
