@@ -51,16 +51,20 @@ The findings, their severity and their fixes are listed in the table below.
      - high
      - 1 TΩ shunt in the benches. Typical cutoff centred at 97 Hz by the
        tree's ratio.
-     - Rows ``cutoff`` and ``cutoff_tenth`` at every corner in CI. The
-       crossing runs are not built yet and stand in the pending list.
+     - Rows ``cutoff`` (on the extracted core) and ``cutoff_tenth`` at every
+       corner in CI. The filter's ac benches at the eight crossings of the
+       ranges (``make crossings``, recorded in the crossings note, outside
+       CI) gave 86.5 Hz to 112.0 Hz and 8.44 Hz to 11.19 Hz.
    * - DR4
      - Offset with loads sized for headroom (gm_load/gm_in of 0.6 to 0.75)
        gives 14.5 mV to 17 mV of differential sigma against the 15 mV limit.
      - high
      - Loads as stacks of narrow long devices (ratio at most 0.3), input
        areas of 50 um² and 200 um².
-     - Row ``offset`` over 30 fixed seeds in CI. The model's 100-run Monte
-       Carlo is not built yet and stands in the pending list.
+     - Row ``offset`` over 30 fixed seeds in CI. The spread at ss and ff
+       (``make mismatch``, recorded in the mismatch note, outside CI) is
+       8.15 mV and 8.41 mV. The model's 100-run Monte Carlo is not built yet
+       and stands in the pending list.
    * - DR5
      - The integrator loop broken only at the second transconductor's input
        keeps the biquad loop closed, so the gain crosses 0 dB twice and the
@@ -99,7 +103,11 @@ The findings, their severity and their fixes are listed in the table below.
        threefold.
      - low
      - Description of the planted fault corrected.
-     - The planted fault is not built yet and stands in the pending list.
+     - Planted fault ``swapped_feedback_pair`` (schematic and layout
+       script), caught by row ``cutoff`` in CI. The patch exchanges the
+       inputs of xunit_c in the attenuator cell, so both attenuators of every
+       transconductor carry it and the cutoff moves from 98 Hz to about
+       1 kHz.
    * - DR10
      - Power-up from 0 V at tt, 27 °C, 1.8 V. While the attenuator inputs are
        still below the common-mode window, the level-shifted mirror loop of a
@@ -111,8 +119,43 @@ The findings, their severity and their fixes are listed in the table below.
      - A 0.8 pF cap_mim_m3_1 from each diode-side drain to VDD, drawn over the
        cell. Found in the first cut, after the review.
      - Rows ``supply_current``, ``function`` and ``function_typical`` start
-       from a supply ramp in CI. AC peaking of the attenuator at the three
+       from a supply ramp in CI, and the project row ``power_up`` settles
+       from two ramps at every corner. AC peaking of the attenuator at the three
        corners is recorded in the relaxation note, outside CI.
+   * - DR11
+     - tt, 27 °C, 1.8 V, a piecewise-linear record with a breakpoint every
+       0.25 ms through the whole filter. The differential output shows steps
+       of 10 mV to 85 mV at places that move with the time step. The kit's
+       combined card of the p-well to deep n-well diode divides a series
+       resistance of 900 pΩ by the area in um², and the 6 pΩ left in the
+       matrix turns rounding of the junction voltage into microamperes, even
+       behind the 0 V sources of the output buffer.
+     - high
+     - Each junction is a diode with a model card of its own in the output
+       buffer, equal to the kit's combined card but for a series resistance
+       of 900 Ω·um², the value of the kit's ngspice card (5.8 Ω at
+       156 um²). The 0 V sources were removed. Found in the review of the
+       first cut.
+     - Project row ``output_steps`` (bench ``record``, at most 1.2 times the
+       largest step of an ideal 120 Hz Butterworth response to the same
+       record) at every corner in CI. The buffer's block bench compares the
+       junction's capacitance and leakage with the kit's own device.
+   * - DR12
+     - tt and ff, a 10 ms supply ramp from 0 V. While VDD is below about
+       0.4 V every device is off, many internal nodes are held by
+       femtoamperes, and ngspice's absolute tolerances are as large as those
+       signals, so the run takes steps of 1 ns to 4 ns and does not finish in
+       25 minutes.
+     - medium
+     - Numerical, with no removable cause found (gmin, iteration limits,
+       the reference source, the body network and tolerances were tried).
+       The slow ramp of the power-up bench starts from a 100 us step to
+       0.4 V, the lowest step tried that avoids the crawl at every corner.
+       Found in the review of the first cut.
+     - Project row ``power_up`` (bench ``powerup``: the 10 ms ramp from
+       0.4 V and the 100 us ramp from 0 V, X and OUTF within 10 mV of VCM
+       15 ms after each ramp) at every corner in CI. A 10 ms ramp from 0 V is
+       not simulated by any bench.
 
 3. Remarks on the plan
 ======================
@@ -129,3 +172,11 @@ exists. That still holds. A clamp that held the filter nodes near 0.5 V at
 power-up was tried during DR10 and removed, because the damping capacitors
 alone let the filter settle at all three corners.
 
+The crossing runs found one supply term that the plan did not count. The
+main OTA's cascode bias is fed from PCAS, whose branch in the tree has no
+cascode and grows 4.3 % from 1.62 V to 1.98 V, while its return is mirrored
+from NB. The excess is taken from the main pair, so the cutoff falls about
+1 % over the supply range (87.25 Hz to 86.46 Hz at ss with high passives).
+No row is missed, and the design is left as it is. Taking the return from
+PCAS, or cascoding the feed leg while it still conducts with PCAS at VDD,
+would remove the term.

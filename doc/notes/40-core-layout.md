@@ -41,4 +41,4 @@ At tt the schematic gives 31.511 nS and a DC gain of 583.9. The difference comes
 | `signoff run signoff/transconductor.toml -j 2` | SIGNOFF PASS in 1 min 51 s: DRC clean in KLayout and Magic, LVS match, the row met at the three corners, the planted layout fault caught by LVS |
 | scratch schematic with the drawn fingers, `signoff sim ... transconductor --corner tt_27c_1v80` | tc_gm_ns 31.491, tc_dc_gain 544.7 |
 
-Mismatch was not simulated on the drawn core, because its row has no samples. The filter's own benches still run on the schematic core.
+Mismatch was not simulated on the drawn core in its own configuration, because its row has no samples. The filter's configuration names the same layout, so every bench of the filter, the offset row's 30 samples among them, simulates four copies of the extracted core. At the time of this note the ac bench on the extracted core gave a cutoff of 97.91 Hz, 87.16 Hz and 111.13 Hz at tt, ss and ff (`signoff sim signoff/geode_lowpass.toml ac --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98`), against 97.98 Hz, 87.25 Hz and 111.22 Hz on the schematic.
