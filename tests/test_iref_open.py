@@ -17,6 +17,10 @@ def test_open_reference_voids_the_ac_run(tmp_path):
                    capture_output=True, text=True)
     assert "reference left open" in (copy / "benches" / "ac.sp").read_text()
 
+    # the filter simulates the extracted core, so the copy needs its own GDS
+    subprocess.run(["make", "--no-print-directory", "layout"], cwd=copy, check=True,
+                   capture_output=True, text=True)
+
     result = subprocess.run(["signoff", "sim", "signoff/geode_lowpass.toml", "ac", "--corner", "tt_27c_1v80"],
                             cwd=copy, capture_output=True, text=True, timeout=900)
     output = result.stdout + result.stderr
