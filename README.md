@@ -30,50 +30,76 @@ One side is drawn below. The other side is identical and shares the bias tree an
 
 ## 2. Results
 
-The table below gives the figures of the schematic (every analog block as transistors, estimated wire loads, no layout yet) at the three corners of the specification. They were printed by `signoff run signoff/geode_lowpass.toml` in `.ci/run` on this revision (build/signoff/geode_lowpass/spec/table.md). The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only.
+The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in `.ci/run` on a clean clone of this revision (build/signoff/geode_lowpass/spec/table.md). The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last two rows are the project's own.
 
 | row | limit | tt 27 °C 1.80 V | ss 0 °C 1.62 V | ff 70 °C 1.98 V | unit |
 |---|---|---|---|---|---|
-| cutoff | 80 to 120 | 97.98 | 87.25 | 111.22 | Hz |
-| passband gain at 1 Hz | −0.5 to 0.5 | −0.084 | −0.089 | −0.081 | dB |
-| THD, 0.4 V peak differential, 25 Hz | at most 1 | 0.018 | 0.032 | 0.0057 | % |
-| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.3 | 142.7 | 173.1 | uVrms |
-| offset sigma, 30 samples | at most 15 | 8.31 | | | mV |
-| cutoff at one tenth of IREF | 8 to 12 | 9.63 | 8.55 | 11.06 | Hz |
-| supply current | at most 2 | 1.171 | | | uA |
-| 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.0 | 43.1 | 38.7 | dB |
-| tracking error against an ideal Butterworth | at most 5 | 0.76 | 2.42 | 1.38 | % |
-| integrator phase margin | at least 60 | 89.5 | 89.5 | 89.5 | deg |
-| biquad loop phase margin | at least 55 | 65.3 | 65.4 | 65.3 | deg |
+| cutoff | 80 to 120 | 97.91 | 87.16 | 111.13 | Hz |
+| passband gain at 1 Hz | −0.5 to 0.5 | −0.086 | −0.090 | −0.082 | dB |
+| THD, 0.4 V peak differential, 25 Hz | at most 1 | 0.017 | 0.032 | 0.0056 | % |
+| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.5 | 142.9 | 173.1 | uVrms |
+| offset sigma, 30 samples | at most 15 | 7.06 | | | mV |
+| cutoff at one tenth of IREF | 8 to 12 | 9.63 | 8.55 | 11.03 | Hz |
+| supply current | at most 2 | 1.172 | | | uA |
+| 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.3 | 43.4 | 39.0 | dB |
+| tracking error against an ideal Butterworth | at most 5 | 1.14 | | | % |
+| integrator phase margin | at least 60 | 89.5 | 89.5 | 89.4 | deg |
+| biquad loop phase margin | at least 55 | 65.3 | 65.3 | 65.3 | deg |
+| output steps on an ECG-like record, against an ideal 120 Hz response | at most 1.2 | 0.961 | 0.930 | 0.983 | ratio |
+| settling after a 10 ms supply ramp (from 0.4 V) and a 100 us ramp from 0 V | at most 10 | 2.30 | 3.41 | 0.93 | mV |
 
-The cutoff row is to be judged with the core drawn and extracted, which is not done yet. The model rows (agreement with the transistors and the dynamic range) have no model yet. Both stand in `signoff/pending` with the other parts still to be built.
+The drawn core alone meets its own row (`signoff run signoff/transconductor.toml`): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS. The model rows (agreement with the transistors and the dynamic range) have no model yet and stand in `signoff/pending` with the other parts still to be built.
 
-## 3. Usage
+## 3. Drawn core
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. `.ci/run` installs what it needs and calls `make build` and `make test` from a clean clone.
+One complete reduced-gm transconductor is drawn by `layout/transconductor.py` (gdstk) and checked as an analog block by `signoff run signoff/transconductor.toml`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layout, so every row bench of the filter simulates four copies of the extracted core. The bias tree, the capacitor array and the output buffer stay schematic. The core is 123.9 um by 96.3 um, 11,929 um² (`transconductor.area_um2`), and Magic extracts 1,907 fF of wiring capacitance.
+
+The matching pattern is listed below.
+
+| devices | pattern |
+|---|---|
+| input pair of every unit pair and the main pair | two rows of four fingers, ABBA over BAAB, so the two devices share one centroid in x and y |
+| main pair | the same quad, with a dummy finger at each end of both rows, every terminal on VSS |
+| four unit pairs of an attenuator | one row in the order a, c, d, b, so the input-position pairs (a, b) and the feedback-position pairs (c, d) share the row's centroid |
+| load stacks of a pair | six W=0.5 L=20 strips a side under one gate line, diode side beside output side in the same orientation |
+| damping capacitors | one 20 um by 20 um cap_mim_m3_1 over each of the nine cells, whose wiring under it stays on li1, met1 and met2, so they take no area of their own |
+
+The picture `doc/transconductor.png` is generated from the GDS by `layout/render.py` (`make picture`).
+
+## 4. Usage
+
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. `.ci/run` installs what it needs and calls `make build` and `make test` from a clean clone. The targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` |
+| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` and draws the core into `build/gds/` |
+| `make layout` | draws the core into `build/gds/transconductor.gds` |
+| `make picture` | renders `doc/transconductor.png` from the GDS |
 | `make tables` | rewrites the committed sizing tables in `sizing/tables/` |
 | `make sim` | ac and transient benches at tt_27c_1v80 |
 | `make test` | pytest, sign-off, pending list |
 | `make headroom` | unit-pair headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V |
+| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, outside CI |
+| `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, outside CI |
 
-## 4. Required tools
+## 5. Required tools
 
-The project needs ngspice, Python 3 with pytest and numpy, GNU make, patch, the sky130A PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Python 3 with the packages pinned in `requirements.txt` (pytest, numpy, gdstk, matplotlib), GNU make, patch, the sky130A PDK under `$PDK_ROOT`, KLayout, Magic and netgen (run by `signoff` for DRC, LVS and extraction) and the `signoff` command. The make targets install the pinned packages themselves. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
+
+The folders of the repository are listed below.
 
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a file: unit_pair, attenuator, main_ota, transconductor, bias_tree, cap_array, output_buffer, biquad, geode_lowpass |
-| `benches/` | row benches of the whole filter |
+| `layout/` | the gdstk script of the drawn core and the script that renders its picture |
+| `benches/` | row benches of the whole filter, and `benches/records/` with the generated ECG-like record and its generator |
 | `benches/blocks/` | block benches, with no locked row |
 | `sizing/` | the gm/ID sweep and its generated tables |
-| `geode/` | measurement code run after the thd, transient and loop benches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `geode/` | measurement code run after the thd, transient, loop and record benches |
+| `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
+| `crossings/` | configurations of the crossing and mismatch runs, outside CI |
 | `doc/design_review.rst` | findings of the design review with their fixes and covering runs |
-| `doc/notes/` | design failures met on the way, with cause and fix |
-| `tests/` | pytest cases, and `tests/cases/` for the inputs that they write |
+| `doc/notes/` | design failures met on the way, with cause and fix, and the records of the runs outside CI |
+| `tests/` | pytest cases, and `tests/cases/` for the inputs that they write and the planted faults |

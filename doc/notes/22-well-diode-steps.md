@@ -48,6 +48,10 @@ The row output_steps (figure record.step_ratio, at most 1.2, every corner) gave 
 | ss_0c_1v62 | 0.930 | 0.544 mV | 103 s |
 | ff_70c_1v98 | 0.983 | 0.575 mV | 94 s |
 
+## Effect on the tracking row
+
+The repair moved the function_typical row (tracking error against an ideal Butterworth response) from 0.79 % to 1.14 % at tt_27c_1v80, both on the extracted core (`signoff sim signoff/geode_lowpass.toml transient --corner tt_27c_1v80`, with the previous buffer and with this one). The 10 Hz tone of the output against the ideal response is 0.9949 with the previous buffer and 0.9902 with this one. The filter's passband gain from the ac bench is −0.0855 dB (0.9902) with either buffer, so the transient now agrees with the ac response, and the previous junction's numerical current had raised the transient gain by 0.5 %. The same deck with the step limit cut from 20 us to 5 us gave 1.144 %, so the figure is not an integration error. The rest of the tracking error is the tail of the power-up settling inside the window (a linear drift of about 2 mV over the 100 ms record).
+
 ## Runs
 
 `signoff sim signoff/geode_lowpass.toml record --corner CORNER --out build/repairs/rec2_CORNER` for each corner (on the transconductor without its estimated wire loads), the same at tt_27c_1v80 in the two copies of the project, and `signoff sim signoff/geode_lowpass.toml output_buffer --corner CORNER --out build/repairs/buffer_after` for the junction figures. The 52.5 fF at 1.5 V came from an operating point of the kit's device alone at tt.
