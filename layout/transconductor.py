@@ -317,6 +317,23 @@ def well_and_rail(d, width, l0):
     d.cuts("via", 150, 170, 100, l0 + 11950, width - 100, l0 + 12250)
 
 
+def load_block(d, width, gx, l0, lines, gl_y):
+    """Well, rail and load stacks of a cell, with GL, VDD, DD and OUT hooked up."""
+    well_and_rail(d, width, l0)
+    pads = loads(d, gx, l0)
+    d.box("li", lines["gl"] - 85, pads["gl"] - 85, gx + 200, pads["gl"] + 85)
+    d.mcon(lines["gl"], pads["gl"])
+    d.vline(lines["gl"], gl_y, pads["gl"])
+    vdd_y = middle(pads["vdd"]) + 500
+    d.box("li", SPINE - 85, vdd_y - 85, pads["vdd"][0], vdd_y + 85)
+    d.mcon(SPINE, vdd_y)
+    for net, line in (("dd", "da"), ("out", "db")):
+        y = middle(pads[net])
+        d.mcon(pads[net][0], y)
+        d.jog(y, pads[net][0], lines[line])
+    return pads
+
+
 def damping_cap(d, x0, l0, island_x):
     """0.8 pF cap_mim_m3_1 over the cell: top plate to DD, bottom plate to VDD.
 
@@ -396,19 +413,8 @@ def unit_pair(library, area):
     d.jog(y_follow + 500, SPINE, ends[1])
 
     # load stacks, GL, DD and OUT
-    well_and_rail(d, UNIT_W, l0)
-    pads = loads(d, UNIT_GX, l0)
-    d.box("li", lines["gl"] - 85, pads["gl"] - 85, UNIT_GX + 200, pads["gl"] + 85)
-    d.mcon(lines["gl"], pads["gl"])
-    d.vline(lines["gl"], gl_y, pads["gl"])
-    vdd_y = middle(pads["vdd"]) + 500
-    d.box("li", SPINE - 85, vdd_y - 85, pads["vdd"][0], vdd_y + 85)
-    d.mcon(SPINE, vdd_y)
+    pads = load_block(d, UNIT_W, UNIT_GX, l0, lines, gl_y)
     d.vline(SPINE, y_follow + 500, l0 + 12100)
-    for net, line in (("dd", "da"), ("out", "db")):
-        y = middle(pads[net])
-        d.mcon(pads[net][0], y)
-        d.jog(y, pads[net][0], lines[line])
 
     # lines up to the bus tracks
     d.vline(lines["db"], q["lines"]["db"][1], middle(pads["out"]))
@@ -541,19 +547,9 @@ def main_ota(library, l0):
     d.jog(feed_vdd, right, SPINE)
 
     # load stacks, GL, DD and OUT
-    well_and_rail(d, MAIN_W, l0)
-    pads = loads(d, MAIN_GX, l0)
-    d.box("li", lines["gl"] - 85, pads["gl"] - 85, MAIN_GX + 200, pads["gl"] + 85)
-    d.mcon(lines["gl"], pads["gl"])
-    d.vline(lines["gl"], gl_y, pads["gl"])
-    vdd_y = middle(pads["vdd"]) + 500
-    d.box("li", SPINE - 85, vdd_y - 85, pads["vdd"][0], vdd_y + 85)
-    d.mcon(SPINE, vdd_y)
+    pads = load_block(d, MAIN_W, MAIN_GX, l0, lines, gl_y)
     for net, line in (("dd", "da"), ("out", "db")):
-        y = middle(pads[net])
-        d.mcon(pads[net][0], y)
-        d.jog(y, pads[net][0], lines[line])
-        d.vline(lines[line], high, y)
+        d.vline(lines[line], high, middle(pads[net]))
 
     # lines up to the bus tracks
     for name, start in (("a", q["lines"]["a"][1]), ("b", q["lines"]["b"][1]), ("nb", nb_y), ("pcas", pcas_y)):
