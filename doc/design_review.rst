@@ -62,8 +62,9 @@ The findings, their severity and their fixes are listed in the table below.
      - Loads as stacks of narrow long devices (ratio at most 0.3), input
        areas of 50 um² and 200 um².
      - Row ``offset`` over 30 fixed seeds in CI. The spread at ss and ff
-       (``make mismatch``, recorded in the mismatch note, outside CI) is
-       8.15 mV and 8.41 mV. The model's 100-run Monte Carlo is not built yet
+       (``make mismatch``, recorded in the mismatch note, outside CI, on the
+       schematic core with the previous output buffer) is 8.15 mV and
+       8.41 mV. The model's 100-run Monte Carlo is not built yet
        and stands in the pending list.
    * - DR5
      - The integrator loop broken only at the second transconductor's input
@@ -120,8 +121,8 @@ The findings, their severity and their fixes are listed in the table below.
        cell. Found in the first cut, after the review.
      - Rows ``supply_current``, ``function`` and ``function_typical`` start
        from a supply ramp in CI, and the project row ``power_up`` settles
-       from two ramps at every corner. AC peaking of the attenuator at the three
-       corners is recorded in the relaxation note, outside CI.
+       from two ramps at every corner. AC peaking of the attenuator at the
+       three corners is recorded in the relaxation note, outside CI.
    * - DR11
      - tt, 27 °C, 1.8 V, a piecewise-linear record with a breakpoint every
        0.25 ms through the whole filter. The differential output shows steps

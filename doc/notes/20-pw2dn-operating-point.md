@@ -12,7 +12,6 @@ The kit's diode divides its series resistance by the area, and with the area in 
 
 This fix was replaced later, because it left numerical steps on the outputs. Note 22 gives the cause and the present form of the junctions.
 
-
 Each diode hangs from its p-well node through a 0 V source (vwp, vwn), so the large conductance stays between the source's node and the diode's internal node. The area and perimeter stay in um, which gives 53 fF at 1.5 V reverse bias. The buffer bench prints the current through the source (well_current_pa, about 2 pA, set by the simulator's gmin) and flags anything above 1 nA.
 
 With the fix the buffer bench (`signoff sim signoff/geode_lowpass.toml output_buffer`) gives a gain of 0.992, a shift of 0.453 V and 100.7 nA at tt, and no error line at ss_0c_1v62 or ff_70c_1v98.

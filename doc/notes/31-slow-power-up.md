@@ -51,7 +51,7 @@ The ideal sink also pulls the IREF pin far below ground on a slow ramp. With the
 
 ## Fix
 
-No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) starts its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rises to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The inputs, loads and integration method are those of the supply bench, the reference is described below, and every node starts at 0 V.
+No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) starts its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rises to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The inputs, loads and integration method are those of the supply bench, the reference has the compliance term described above, and every node starts at 0 V.
 
 The figure settle_mv is the largest deviation of X and OUTF of both sides from the bench's VCM, v(cm), over 14.9 ms to 19.9 ms after the end of each ramp (25 ms to 30 ms and 15 ms to 20 ms), on a 10 us step. Each run also prints an error line where the mean of any of those nodes is more than 0.1 V from VCM, where VDD − PCAS leaves 0.8 V to 1.4 V, or where the IREF pin leaves 0.1 V to VDD − 0.6 V.
 
@@ -64,6 +64,8 @@ The row power_up (figure powerup.settle_mv, at most 10 mV, every corner) gave th
 | tt_27c_1v80 | 0.584 mV | 2.263 mV | 2.263 mV | 63 s |
 | ss_0c_1v62 | 2.185 mV | 3.329 mV | 3.329 mV | 39 s |
 | ff_70c_1v98 | 0.866 mV | 0.866 mV | 0.866 mV | 53 s |
+
+These runs had the ideal reference sink and the schematic transconductor. The sign-off run of `.ci/run`, with the compliance term and the extracted core, gave settle_mv of 2.30 mV, 3.41 mV and 0.93 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98.
 
 A 10 ms ramp from 0 V is not simulated by any bench. The settling from it was seen only at tt_27c_1v80 and ss_0c_1v62, with the inputs starting at VCM, in a first version of the bench (0.34 mV and 2.6 mV from VCM at 25 ms, 29 s each). At ff_70c_1v98 that version crawled and was stopped.
 
