@@ -93,7 +93,7 @@ BLOCKS    := unit_pair headroom attenuator transconductor bias_tree output_buffe
 comma     := ,
 space     := $(empty) $(empty)
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch model-sweep datasheet thd-amplitude
 
 crossings:
 	$(SIGNOFF) sim crossings/crossings.toml $(BLOCKS) ac ac_tenth \
@@ -114,6 +114,36 @@ mismatch:
 	    --samples 30 -j 2 --out build/crossings/offset_ss
 	$(SIGNOFF) sim crossings/mismatch.toml offset --corner ff_70c_1v98 \
 	    --samples 30 -j 2 --out build/crossings/offset_ff
+
+# The model's parameters come from its own block runs at each corner, so the
+# sweep reads the parameter sets that those runs wrote.
+
+MODEL_CORNERS := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
+
+model-sweep: build
+	rm -rf build/model
+	$(SIGNOFF) sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
+	$(PYTHON) -m geode.sweep --runs build/model/spec/model --out build/model-sweep
+
+# The transistor-level THD against amplitude, the check of the model's sweep.
+# The thd row holds at 0.4 V only, so its misses at larger amplitudes are
+# expected.  The target fails instead when a run printed no figure.
+
+THD_AMPLITUDES := 0.4,0.6,0.8,1.0,1.1,1.2
+
+thd-amplitude: build
+	rm -rf build/thd-amplitude
+	$(SIGNOFF) sim $(MAIN) thd --corner $(MODEL_CORNERS) --at amplitude=$(THD_AMPLITUDES) \
+	    -j 2 --out build/thd-amplitude | tee build/thd-amplitude.log
+	@test "$$(grep -c 'thd_pct=' build/thd-amplitude.log)" -eq 18 || \
+	    { echo "thd-amplitude: a run printed no THD"; exit 1; }
+
+# The datasheet is generated from the last whole `signoff run` of the filter
+# and the core, and from the model sweep.
+
+datasheet: layout
+	$(PYTHON) -m geode.datasheet --signoff build/signoff/geode_lowpass \
+	    --model build/model-sweep --out doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -68,6 +68,11 @@ let response = db(v(outp) - v(outn))
 meas ac gain_1hz_db find response at=1
 let level = gain_1hz_db - 3
 meas ac cutoff_hz when response=$&level fall=1
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt response
 .endc
 
 .end

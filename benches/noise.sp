@@ -67,6 +67,12 @@ let gain_1hz = mag(v(outp) - v(outn))
 noise v(outp,outn) Vsp dec 20 0.1 1k
 let irn_uvrms = 1e6*noise2.onoise_total/ac1.gain_1hz
 echo "irn_uvrms = $&irn_uvrms"
+
+* curve for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 
 .end

@@ -1,6 +1,6 @@
 Geode-lowpass distortion at full scale
 * ============================================================================
-* thd.sp   Differential output at 25 Hz and 0.4 V peak
+* thd.sp   Differential output at 25 Hz, 0.4 V peak by default
 * ============================================================================
 
 .include ../ip/geode_lowpass.spice
@@ -8,6 +8,7 @@ Geode-lowpass distortion at full scale
 .param vcm  = 1.0
 .param iref = 20n
 .param tone = 25
+.param amplitude = 0.4
 
 * ----------------------------------------------------------------------------
 * Fixture
@@ -22,10 +23,10 @@ Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
 Rref  IREF  VSS   1T
 Cref  IREF  VSS   1p
 
-* 0.4 V peak differential, 10 kOhm per side
+* peak differential amplitude, 10 kOhm per side
 Vcm   CM    0     {vcm}
-Vsp   SP    CM    sin(0  0.2 {tone})
-Vsn   SN    CM    sin(0 -0.2 {tone})
+Vsp   SP    CM    sin(0 { amplitude/2} {tone})
+Vsn   SN    CM    sin(0 {-amplitude/2} {tone})
 Rsp   SP    INP   10k
 Rsn   SN    INN   10k
 

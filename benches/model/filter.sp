@@ -1,0 +1,77 @@
+Geode-lowpass model characterisation, transistor-level filter at $CORNER
+* ============================================================================
+* filter.sp   Cutoff and passband gain of the whole filter
+* ============================================================================
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* biquad and top level, without their own includes
+$SUBCIRCUITS
+
+.param vcm  = $VCM
+.param iref = 20n
+
+* ----------------------------------------------------------------------------
+* Fixture
+* ----------------------------------------------------------------------------
+
+* supply
+Vdd   VDD   0     {vdd}
+Vss   VSS   0     0
+
+* PTAT reference sunk from the IREF pin
+Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
+Rref  IREF  VSS   1T
+Cref  IREF  VSS   1p
+
+* differential source, 10 kOhm per side
+Vcm   CM    0     {vcm}
+Vsp   SP    CM    dc 0 ac 0.5
+Vsn   SN    CM    dc 0 ac 0.5 180
+Rsp   SP    INP   10k
+Rsn   SN    INN   10k
+
+xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
+
+* rated load
+Clp   OUTP  VSS   10p
+Cln   OUTN  VSS   10p
+
+.save v(outp) v(outn) v(iref) v(vdd) v(cm)
+.save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* bias check
+op
+let vcm_level = v(cm)
+foreach node xdut.xsidep.x xdut.xsiden.x xdut.outfp xdut.outfn
+  let level = v($node)
+  if abs(level - vcm_level) gt 0.1
+    echo "Error: $node at $&level V, more than 0.1 V from VCM ($&vcm_level V)"
+  end
+end
+let headroom = v(vdd) - v(xdut.pcas)
+if headroom lt 0.8 or headroom gt 1.4
+  echo "Error: VDD - PCAS is $&headroom V, outside 0.8 V to 1.4 V"
+end
+let level = v(iref)
+if level lt 0.1 or level gt v(vdd) - 0.6
+  echo "Error: IREF pin at $&level V, outside 0.1 V to VDD - 0.6 V"
+end
+
+* response
+ac dec 40 0.1 10k
+let response = db(v(outp) - v(outn))
+meas ac gain_1hz_db find response at=1
+let level = gain_1hz_db - 3
+meas ac cutoff_hz when response=$&level fall=1
+.endc
+
+.end

@@ -1,0 +1,1069 @@
+# ============================================================================
+# datasheet.py   Datasheet of the filter from sign-off and model runs
+# ============================================================================
+
+import argparse
+import csv
+import dataclasses
+import datetime
+import fnmatch
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+from geode import plots
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CORNERS = ("tt_27c_1v80", "ss_0c_1v62", "ff_70c_1v98")
+MINUS   = "\u2212"
+
+TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+STATES        = ("met", "missed", "measured", "not measured")
+
+LABELS = {
+    "cutoff":               "cutoff",
+    "passband_gain":        "passband gain at 1 Hz",
+    "thd":                  "THD, 0.4 V peak differential, 25 Hz",
+    "noise":                "input-referred noise, 0.1 Hz to 1 kHz",
+    "offset":               "differential output offset",
+    "cutoff_tenth":         "cutoff at one tenth of IREF",
+    "supply_current":       "supply current",
+    "function":             "1 kHz rejection against 10 Hz, from power-up",
+    "function_typical":     "tracking error against an ideal Butterworth",
+    "stability_integrator": "integrator phase margin",
+    "stability_biquad":     "biquad loop phase margin",
+    "model_agreement":      "model cutoff against the transistor-level cutoff",
+    "dynamic_range":        "dynamic range, 1 % THD amplitude against noise",
+    "output_steps":         "output steps on an ECG-like record",
+    "power_up":             "settling after power-up",
+    "transconductance":     "transconductor Gm, drawn core alone",
+}
+
+PINS = {
+    "VDD":  ("supply", "positive supply"),
+    "VSS":  ("ground", "substrate and MIM bottom plates"),
+    "INP":  ("input",  "positive input, 0.4 V peak differential at full scale, at VCM"),
+    "INN":  ("input",  "negative input, 0.4 V peak differential at full scale, at VCM"),
+    "OUTP": ("output", "positive buffered output"),
+    "OUTN": ("output", "negative buffered output"),
+    "IREF": ("input",  "reference current, sunk from this pin to VSS by the driving circuit"),
+}
+
+# model-sweep summary keys, with the boolean and the share dictionary apart
+SUMMARY_NUMBERS = ("cutoff_hz", "gain_1hz_db", "noise_uvrms", "thd_pct_0v4", "amplitude_1pct_v",
+                   "dynamic_range_db", "mc_cutoff_mean_hz", "mc_cutoff_sigma_hz", "mc_offset_sigma_mv",
+                   "analytic_cutoff_sigma_hz", "analytic_offset_sigma_mv", "gm_ns")
+
+# Mismatch and crossing runs made outside the sign-off run, on the schematic
+# core.  They are quoted only with the make target that made them.
+MISMATCH_TARGET = "make mismatch"
+MISMATCH_CUTOFF_MEAN_HZ  = {"tt_27c_1v80": "97.90"}
+MISMATCH_CUTOFF_SIGMA_HZ = {"tt_27c_1v80": "1.81"}
+MISMATCH_OFFSET_SIGMA_MV = {"tt_27c_1v80": "8.31", "ss_0c_1v62": "8.15", "ff_70c_1v98": "8.41"}
+CROSSINGS_TARGET = "make crossings"
+CROSSINGS_CUTOFF_HZ       = ("86.46", "112.03")
+CROSSINGS_CUTOFF_TENTH_HZ = ("8.441", "11.19")
+
+# Each capacitor unit takes its plate, the met3 enclosure of capm (capm.3)
+# on both sides and the spacing of separate met3 bottom plates (capm.2b).
+MET3_ENCLOSURE_UM   = 0.14
+BOTTOM_PLATE_GAP_UM = 1.2
+
+PLOTS = {"response": "response.png", "noise": "noise.png", "thd": "thd.png", "monte_carlo": "monte_carlo.png"}
+
+
+class InputError(Exception):
+    """An input of the datasheet is missing, garbled or inconsistent."""
+
+
+# ----------------------------------------------------------------------------
+# Numbers and text
+# ----------------------------------------------------------------------------
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def show(value, digits=4):
+    if value is None:
+        return ""
+    text = f"{value:.{digits}g}"
+    if "e" in text and abs(value) >= 1:
+        text = f"{value:.0f}"
+    return text.replace("-", MINUS)
+
+
+def show_limit(minimum, maximum):
+    if minimum is not None and maximum is not None:
+        return f"{show(minimum)} to {show(maximum)}"
+    if maximum is not None:
+        return f"at most {show(maximum)}"
+    if minimum is not None:
+        return f"at least {show(minimum)}"
+    return "none"
+
+
+def margin(value, minimum, maximum):
+    """Distance inside the nearer limit, negative outside it, zero with no limit."""
+    distances = [sign * (value - bar) for sign, bar in ((1, minimum), (-1, maximum)) if bar is not None]
+    return min(distances, default=0.0)
+
+
+def worst(values, minimum, maximum):
+    """The value nearest to or furthest beyond its limits, the first of equals."""
+    if not values:
+        raise InputError("no value to choose a worst from")
+    return min(values, key=lambda value: margin(value, minimum, maximum))
+
+
+# ----------------------------------------------------------------------------
+# Sign-off tables
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class TableRow:
+    about: str
+    minimum: float
+    maximum: float
+    worst: float
+    unit: str
+    where: str
+    state: str
+    stretch: bool
+
+
+@dataclasses.dataclass
+class Value:
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def corner(self):
+        return re.split(r"[ ,]", self.where, maxsplit=1)[0]
+
+    @property
+    def statistic(self):
+        _, _, rest = self.where.partition(", ")
+        return rest
+
+
+def split_cells(line, where):
+    if not (line.startswith("|") and line.endswith("|")):
+        raise InputError(f"{where}: not a table line")
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
+def parse_limit(text, where):
+    if text == "no limit":
+        return None, None
+    minimum = maximum = None
+    for part in text.split(", "):
+        word, _, bar = part.rpartition(" ")
+        if word == "at least" and minimum is None:
+            minimum = number(bar, where)
+        elif word == "at most" and maximum is None:
+            maximum = number(bar, where)
+        else:
+            raise InputError(f"{where}: limit {text!r} is not 'at least X', 'at most Y' or both")
+    return minimum, maximum
+
+
+def read_table(path):
+    """Rows of a spec/table.md written by signoff."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or split_cells(lines[0], path) != TABLE_HEADER or set(lines[1]) != {"|", "-"}:
+        raise InputError(f"{path}: the header is not that of a specification table")
+    rows = []
+    for count, line in enumerate(lines[2:], start=3):
+        where = f"{path}:{count}"
+        cells = split_cells(line, where)
+        if len(cells) != len(TABLE_HEADER):
+            raise InputError(f"{where}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
+        about, limit, worst_text, unit, place, least, greatest, status = cells
+        stretch = status.endswith(" (stretch)")
+        state = status.removesuffix(" (stretch)").removesuffix(" on the schematic")
+        if state not in STATES:
+            raise InputError(f"{where}: unknown status {status!r}")
+        measured = state != "not measured"
+        if measured != all((worst_text, place, least, greatest)) or not measured and any((worst_text, least, greatest)):
+            raise InputError(f"{where}: status {status!r} does not agree with the figures")
+        minimum, maximum = parse_limit(limit, where)
+        rows.append(TableRow(about, minimum, maximum, number(worst_text, where) if measured else None,
+                             unit, place, state, stretch))
+    if not rows:
+        raise InputError(f"{path} holds no row")
+    return rows
+
+
+def read_values(path):
+    """{row name: [Value]} of a spec/values.csv written by signoff, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise InputError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for count, fields in enumerate(lines[1:], start=2):
+        where = f"{path}:{count}"
+        if len(fields) != len(VALUES_HEADER) or not fields[0] or not fields[1]:
+            raise InputError(f"{where}: expected {len(VALUES_HEADER)} fields with a row and a place")
+        name, place, text, unit, netlist = fields
+        values.setdefault(name, []).append(Value(place, number(text, where), unit, netlist))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Configuration, runs and the tree
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Config:
+    path: Path
+    name: str
+    rows: list
+    corners: list
+    benches: dict
+
+
+def read_config(path):
+    """[[spec]], [[corner]] and [[bench]] of a configuration and the files it includes."""
+    path = Path(path)
+    if not (ROOT / path).is_file():
+        raise InputError(f"{path} is missing")
+    data = tomllib.loads((ROOT / path).read_text())
+    rows, corners = [], []
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        inner = read_config(included)
+        rows += [dict(row, locked=True) for row in inner.rows]
+        corners += inner.corners
+    rows += [dict(row, locked=False) for row in data.get("spec", [])]
+    corners += data.get("corner", [])
+    benches = {bench["name"]: bench for bench in data.get("bench", [])}
+    return Config(path, data.get("name", path.stem), rows, corners, benches)
+
+
+@dataclasses.dataclass
+class Run:
+    key: str
+    command: str
+    verdict: str
+    stale: list
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise InputError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def tree_state(outputs):
+    """Commit of the tree, and the changed files other than the generator's own outputs."""
+    commit = git("rev-parse", "--short=7", "HEAD").strip()
+    owned = [os.path.relpath(Path(output).resolve(), ROOT) for output in outputs]
+    changed = []
+    for line in git("status", "--porcelain", "--untracked-files=all").splitlines():
+        name = line[3:].split(" -> ")[-1].strip('"')
+        if not any(name == own or name.startswith(own.rstrip("/") + "/") for own in owned):
+            changed.append(name)
+    return commit, changed
+
+
+def read_run(key, folder, config, draft):
+    """The command, verdict and stale inputs of a sign-off output folder."""
+    folder = Path(folder)
+    report = folder / "report.json"
+    if not report.is_file():
+        if not draft:
+            raise InputError(f"{report} is missing, so {folder} is not the output of a whole `signoff run`"
+                             " (--draft takes the output of `signoff sim`)")
+        return Run(key, f"signoff sim {config.path} ... --out {folder}", "not a sign-off", [])
+    try:
+        data = json.loads(report.read_text())
+        name, verdict, inputs = data["name"], data["verdict"], data["inputs"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise InputError(f"{report}: not a signoff report ({error})") from None
+    if name != config.name:
+        raise InputError(f"{report} is the run of {name}, not of {config.name}")
+    tracked = set(git("ls-files").splitlines())
+    stale = sorted(path for path, digest in inputs.items() if path in tracked and (
+        not (ROOT / path).is_file() or hashlib.sha256((ROOT / path).read_bytes()).hexdigest() != digest))
+    return Run(key, f"signoff run {config.path}", f"SIGNOFF {verdict}", stale)
+
+
+def read_pending(path, name):
+    """{row name pattern: reason} of the pending list's rows on this configuration's spec check."""
+    rows = {}
+    path = ROOT / path
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatch(name, parts[0]):
+            rows[parts[2]] = reason.strip()
+    return rows
+
+
+def cell_sources(text):
+    """'extracted core, other blocks schematic' and the like, from a run's cells.spice."""
+    extracted = re.findall(r"(?m)^\* (\w+), extracted by ", text)
+    schematic = [name for name, defined in re.findall(r"(?m)^\* (\w+)\s*\n\.subckt (\w+)", text) if name == defined]
+    if not extracted and not schematic:
+        raise InputError("the bench's cells.spice names no cell")
+    names = ", ".join("core" if name == "transconductor" else name for name in extracted)
+    if extracted and schematic:
+        return f"extracted {names}, other blocks schematic"
+    return f"extracted {names}" if extracted else "schematic"
+
+
+def bench_source(folder, bench, config):
+    if "command" in config.benches.get(bench, {}):
+        return "model"
+    decks = sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))
+    if not decks:
+        raise InputError(f"{folder}/spec/{bench} holds no run with its cells.spice")
+    return cell_sources(decks[0].read_text())
+
+
+# ----------------------------------------------------------------------------
+# Rows of the electrical table
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    label: str
+    about: str
+    bench: str
+    minimum: float
+    maximum: float
+    unit: str
+    stretch: bool
+    locked: bool
+    state: str
+    by_corner: dict
+    worst: float = None
+    source: str = ""
+    run: str = ""
+    pending: str = ""
+
+
+def join_rows(config, table, values, draft=False):
+    """One Row for each configured row, checked against both tables."""
+    by_about = {row.get("about") or row["name"]: row for row in config.rows}
+    names = {row["name"] for row in config.rows}
+    if unknown := sorted(set(values) - names):
+        raise InputError(f"values.csv names rows that {config.path} does not hold: {', '.join(unknown)}")
+    found = {}
+    for line in table:
+        entry = by_about.get(line.about)
+        if entry is None:
+            raise InputError(f"table.md row {line.about!r} is not a row of {config.path}")
+        found[entry["name"]] = line
+
+    rows = []
+    for entry in config.rows:
+        name = entry["name"]
+        line = found.get(name)
+        if line is None and not draft:
+            raise InputError(f"row {name} is missing from table.md")
+        minimum, maximum = entry.get("min"), entry.get("max")
+        row = Row(name, LABELS.get(name, entry.get("about", name)), entry.get("about", name),
+                  entry.get("figure", "").rpartition(".")[0], minimum, maximum, entry.get("unit", ""),
+                  bool(entry.get("stretch")), entry["locked"], "not run" if line is None else line.state, {})
+        if line is not None and (line.minimum, line.maximum) != (minimum, maximum):
+            raise InputError(f"row {name}: table.md gives limits {line.minimum}, {line.maximum}, "
+                             f"the configuration {minimum}, {maximum}")
+        listed = values.get(name, [])
+        measured = line is not None and line.state != "not measured"
+        if measured != bool(listed):
+            raise InputError(f"row {name}: table.md says {row.state!r} with {len(listed)} values in values.csv")
+        if units := {value.unit for value in listed} - {row.unit}:
+            raise InputError(f"row {name}: values.csv gives the unit {units.pop()!r}, the configuration {row.unit!r}")
+        statistics = {value.statistic for value in listed}
+        if len(statistics) > 1:
+            raise InputError(f"row {name}: values of mixed kinds ({', '.join(sorted(statistics))})")
+        if statistics and (statistic := statistics.pop()):
+            row.label += f", {statistic}"
+        for corner in dict.fromkeys(value.corner for value in listed):
+            row.by_corner[corner] = worst([value.value for value in listed if value.corner == corner], minimum, maximum)
+        if listed:
+            row.worst = worst([value.value for value in listed], minimum, maximum)
+            if not math.isclose(row.worst, line.worst, rel_tol=1e-4, abs_tol=1e-12):
+                raise InputError(f"row {name}: the worst of values.csv is {row.worst:g}, table.md gives {line.worst:g}")
+        rows.append(row)
+    return rows
+
+
+def status_text(row):
+    words = {"met": "met", "missed": "unmet", "measured": "measured", "not measured": "unmet, not measured",
+             "not run": "not in this run"}[row.state]
+    if row.pending:
+        words += ", pending"
+    return words
+
+
+def read_signoff(key, folder, config_path, pending_path, draft):
+    """Rows and run of one sign-off output folder."""
+    folder = Path(folder)
+    config = read_config(config_path)
+    run = read_run(key, folder, config, draft)
+    table, values = read_table(folder / "spec" / "table.md"), read_values(folder / "spec" / "values.csv")
+    rows = join_rows(config, table, values, draft)
+    pending = read_pending(pending_path, config.name)
+    for row in rows:
+        row.run = key
+        row.pending = next((reason for pattern, reason in pending.items() if fnmatch.fnmatch(row.name, pattern)), "")
+        try:
+            row.source = bench_source(folder, row.bench, config)
+        except InputError:
+            if row.state not in ("not measured", "not run"):
+                raise
+    return config, run, rows
+
+
+# ----------------------------------------------------------------------------
+# Curves of the sign-off benches
+# ----------------------------------------------------------------------------
+
+def read_curve(path, names):
+    """Columns of a wrdata file whose header holds exactly these names."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise InputError(f"{path}: {error}") from None
+    if header != list(names) or table.shape[1] != len(names):
+        raise InputError(f"{path}: expected the columns {' '.join(names)}, found {' '.join(header)}")
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise InputError(f"{path}: too few rows, or values that are not numbers")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise InputError(f"{path}: the first column does not rise")
+    return [table[:, column] for column in range(len(names))]
+
+
+def bench_curves(folder, bench, file, names, corners):
+    return {corner: read_curve(Path(folder) / "spec" / bench / corner / file, names) for corner in corners}
+
+
+# ----------------------------------------------------------------------------
+# Model sweep
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Sweep:
+    command: str
+    thd: dict
+    monte_carlo: dict
+    summary: dict
+
+
+def read_csv_columns(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = [fields for fields in csv.reader(handle) if fields]
+    if not lines or lines[0] != list(names):
+        raise InputError(f"{path}: the header is not {','.join(names)}")
+    if len(lines) < 3:
+        raise InputError(f"{path}: fewer than two rows")
+    rows = []
+    for count, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise InputError(f"{path}:{count}: {len(fields)} fields, expected {len(names)}")
+        rows.append([number(field, f"{path}:{count}") for field in fields])
+    return [np.array(column) for column in zip(*rows)]
+
+
+def read_summary(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    for key in SUMMARY_NUMBERS:
+        if key not in data:
+            raise InputError(f"{path}: no {key}")
+        number(str(data[key]), f"{path} {key}")
+    if not isinstance(data.get("amplitude_1pct_reached"), bool):
+        raise InputError(f"{path}: amplitude_1pct_reached is not true or false")
+    shares = data.get("noise_shares")
+    if not isinstance(shares, dict) or not shares:
+        raise InputError(f"{path}: no noise_shares")
+    for block, share in shares.items():
+        number(str(share), f"{path} noise_shares {block}")
+    return data
+
+
+def read_sweep(folder):
+    """The model's long sweep at every corner, refused if any part is missing."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise InputError(f"the model sweep {folder} is missing (made by `make model-sweep`)")
+    command = folder / "command.txt"
+    if not command.is_file() or not command.read_text().strip():
+        raise InputError(f"{command} is missing or empty")
+    thd, monte_carlo, summary = {}, {}, {}
+    for corner in CORNERS:
+        amplitude, distortion = read_csv_columns(folder / corner / "thd_sweep.csv", ("amplitude_v", "thd_pct"))
+        if np.any(np.diff(amplitude) <= 0) or amplitude[0] <= 0 or np.any(distortion < 0):
+            raise InputError(f"{folder / corner / 'thd_sweep.csv'}: amplitudes must rise from above zero"
+                             " and THD must not be negative")
+        thd[corner] = (amplitude, distortion)
+        _, cutoff, offset = read_csv_columns(folder / corner / "monte_carlo.csv", ("run", "cutoff_hz", "offset_mv"))
+        monte_carlo[corner] = (cutoff, offset)
+        summary[corner] = read_summary(folder / corner / "summary.json")
+    return Sweep(command.read_text().strip(), thd, monte_carlo, summary)
+
+
+# ----------------------------------------------------------------------------
+# Netlists, benches and layout
+# ----------------------------------------------------------------------------
+
+def top_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise InputError(f"{path} holds no .subckt {name}")
+
+
+def bench_parameter(path, pattern, what):
+    found = re.findall(pattern, Path(path).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise InputError(f"{path}: expected one {what}, found {len(found)}")
+    return found[0]
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise InputError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def fixture(path):
+    """Common mode, reference, source resistance and load of an ac bench."""
+    return {
+        "vcm_v":      spice_number(bench_parameter(path, r"^\.param\s+vcm\s*=\s*(\S+)", "vcm")),
+        "iref_a":     spice_number(bench_parameter(path, r"^\.param\s+iref\s*=\s*(\S+)", "iref")),
+        "source_ohm": spice_number(bench_parameter(path, r"^Rsp\s+\S+\s+INP\s+(\S+)", "source resistor")),
+        "load_f":     spice_number(bench_parameter(path, r"^Clp\s+OUTP\s+\S+\s+(\S+)", "load capacitor")),
+    }
+
+
+def core_box(path):
+    """Width and height of the transconductor cell in a GDS, in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing (made by `make layout`)")
+    library = gdstk.read_gds(str(path))
+    cells = [cell for cell in library.top_level() if cell.name == "transconductor"]
+    if len(cells) != 1 or cells[0].bounding_box() is None:
+        raise InputError(f"{path} holds no drawn top cell transconductor")
+    (left, bottom), (right, top) = cells[0].bounding_box()
+    scale = library.unit / 1e-6
+    return (right - left) * scale, (top - bottom) * scale
+
+
+def read_subcircuits(path, found=None):
+    """{name: (default parameters, element lines)} of a SPICE file and its includes."""
+    found = {} if found is None else found
+    path = Path(path)
+    current = None
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_subcircuits(path.parent / words[1].strip('"'), found)
+        elif keyword == ".subckt":
+            split = words.index("params:") if "params:" in words else len(words)
+            defaults = dict(word.split("=", 1) for word in words[split + 1:])
+            current = found[words[1].lower()] = ({key: spice_number(value) for key, value in defaults.items()}, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(words)
+    return found
+
+
+def evaluate(text, parameters):
+    expression = text.strip().removeprefix("{").removesuffix("}")
+    if not re.fullmatch(r"[\w.+\-*/() ]+", expression) or "__" in expression:
+        raise InputError(f"cannot evaluate {text!r}")
+    try:
+        return float(eval(expression, {"__builtins__": {}}, dict(parameters)))
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise InputError(f"cannot evaluate {text!r}: {error}") from None
+
+
+def device_area(subcircuits, name, parameters=None):
+    """Area of the MOS devices under a subcircuit, gate plus drain and source, in um2."""
+    if name not in subcircuits:
+        raise InputError(f"no subcircuit {name}")
+    defaults, lines = subcircuits[name]
+    values = dict(defaults) | (parameters or {})
+    total = 0.0
+    for words in lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        settings = dict(word.split("=", 1) for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1].lower()
+        if re.search(r"__[np]fet_", model):
+            width, length = evaluate(settings["W"], values), evaluate(settings["L"], values)
+            total += width * length + evaluate(settings["ad"], values) + evaluate(settings["as"], values)
+        elif "__cap_mim" not in model:
+            total += device_area(subcircuits, model, {key: evaluate(value, values) for key, value in settings.items()})
+    return total
+
+
+def mim_units(subcircuits, name):
+    """Side lengths of the MIM units of a subcircuit, in um."""
+    units = []
+    for words in subcircuits[name][1]:
+        model = [word for word in words if "=" not in word][-1].lower()
+        if "__cap_mim" in model:
+            settings = dict(word.split("=", 1) for word in words if "=" in word)
+            units.append((spice_number(settings["W"]), spice_number(settings["L"])))
+    if not units:
+        raise InputError(f"{name} holds no MIM unit")
+    return units
+
+
+@dataclasses.dataclass
+class Area:
+    core_um2: float
+    cores: int
+    device_core_um2: float
+    overhead: float
+    capacitors_um2: float
+    bias_tree_um2: float
+    buffer_um2: float
+    unit_pitch_um: float
+    units: int
+
+    @property
+    def total_um2(self):
+        return self.cores * self.core_um2 + self.capacitors_um2 + self.bias_tree_um2 + self.buffer_um2
+
+
+def estimate_area(width_um, height_um):
+    """Drawn core and estimated blocks; the overhead is the drawn core's over its devices."""
+    subcircuits = read_subcircuits(ROOT / "ip" / "geode_lowpass.spice")
+    for extra in ("main_ota", "attenuator", "unit_pair"):
+        read_subcircuits(ROOT / "ip" / f"{extra}.spice", subcircuits)
+    core = width_um * height_um
+    device_core = device_area(subcircuits, "transconductor")
+    overhead = core / device_core
+    units = mim_units(subcircuits, "cap_array")
+    sides = {side for unit in units for side in unit}
+    if len(sides) != 1:
+        raise InputError("the capacitor units are not identical squares")
+    pitch = sides.pop() + 2 * MET3_ENCLOSURE_UM + BOTTOM_PLATE_GAP_UM
+    return Area(core, 4, device_core, overhead, 2 * len(units) * pitch ** 2,
+                overhead * device_area(subcircuits, "bias_tree"),
+                overhead * device_area(subcircuits, "output_buffer"), pitch, 2 * len(units))
+
+
+# ----------------------------------------------------------------------------
+# Restructured text
+# ----------------------------------------------------------------------------
+
+def heading(text, mark="="):
+    return [text, mark * len(text), ""]
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(map(str, widths)))
+    lines.append("")
+    for row in [header, *rows]:
+        for count, cell in enumerate(row):
+            lines.append((("   * - " if count == 0 else "     - ") + str(cell)).rstrip())
+    return lines + [""]
+
+
+def literal(text):
+    return ["::", ""] + ["    " + line if line else "" for line in text.splitlines()] + [""]
+
+
+def image(path, out, width="90%"):
+    return [f".. image:: {os.path.relpath(path, Path(out).parent)}", f"   :width: {width}", ""]
+
+
+def corner_title(corner, config):
+    for entry in config.corners:
+        if entry["name"] == corner:
+            return f"{entry['process']} {entry['temp']:g} °C {entry['vdd']:.2f} V"
+    raise InputError(f"{config.path} has no corner {corner}")
+
+
+TOP = """\
+  INP  ---> [ biquad P: Gm 1, Gm 2, C1, C2 ] ---> OUTFP ---> [ output ] ---> OUTP
+  INN  ---> [ biquad N: Gm 1, Gm 2, C1, C2 ] ---> OUTFN ---> [ buffer ] ---> OUTN
+  IREF ---> [ bias tree ] ---> IB1, IB2 (biquad P), IB3, IB4 (biquad N), IBUF, PCAS
+"""
+
+BIQUAD = """\
+                +------+              +------+
+  IN ---------->|+     |      X       |+     |    OUTF
+                | Gm 1 |------+------>| Gm 2 |------+-----> to the buffer
+            +-->|-     |      |   +-->|-     |      |
+            |   +------+   C1 =   |   +------+   C2 =
+            |                 |   |                 |
+            |                VSS  |                VSS
+            +---------------------+-----------------+
+"""
+
+TRANSCONDUCTOR = """\
+  (+, -) ---> [ attenuator 1/3 ] ---> [ attenuator 1/3 ] ---> [ main pair ] ---> out
+               four unit pairs         four unit pairs         drain cascodes
+"""
+
+
+def paragraph(text):
+    return textwrap.wrap(" ".join(text.split()), width=92) + [""]
+
+
+def description():
+    return heading("1. Description") + paragraph("""
+        Geode-lowpass is a second-order Butterworth gm-C low-pass filter with a 100 Hz cutoff on
+        SKY130. It is pseudo-differential. Two matched single-ended biquads share one bias tree
+        and drive the outputs through source followers in isolated p-wells. The whole filter is
+        shown below.""") + literal(TOP) + paragraph("""
+        Each biquad holds two reduced-gm transconductors in unity feedback and a capacitor array
+        of cap_mim_m3_1 units with C1 = 2 C2 (72 pF and 36 pF), so Q is 0.707 and the cutoff is
+        Gm / (2π √(C1 C2)). One biquad is drawn below.""") + literal(BIQUAD) + paragraph("""
+        A transconductor is two cascaded one-third attenuators of four unit pairs each, followed
+        by a weak-inversion main pair, so its Gm is one ninth of a unit pair's. Every device is
+        nfet_01v8 or pfet_01v8.""") + literal(TRANSCONDUCTOR)
+
+
+def pins(ports):
+    if sorted(ports) != sorted(PINS):
+        raise InputError(f"geode_lowpass has the ports {' '.join(ports)}, the pin table {' '.join(PINS)}")
+    rows = [[f"``{port}``", *PINS[port]] for port in ports]
+    return heading("2. Pins") + paragraph("The pins of the top cell ``geode_lowpass`` are listed below.") \
+        + list_table(["pin", "direction", "description"], rows, [10, 12, 78])
+
+
+def conditions(config, nominal, tenth):
+    if not math.isclose(tenth["iref_a"] * 10, nominal["iref_a"]):
+        raise InputError("the ac_tenth bench's reference is not one tenth of the ac bench's")
+    supplies = [corner["vdd"] for corner in config.corners]
+    temperatures = [corner["temp"] for corner in config.corners]
+    iref_na = nominal["iref_a"] * 1e9
+    rows = [
+        ["supply VDD", f"{min(supplies):.2f} to {max(supplies):.2f}", "V"],
+        ["temperature", f"{min(temperatures):g} to {max(temperatures):g}", "°C"],
+        ["input common mode VCM", f"{nominal['vcm_v']:.1f}", "V"],
+        ["reference current IREF at 27 °C, PTAT", f"{iref_na:g}", "nA"],
+        ["source resistance, each input", f"{nominal['source_ohm'] / 1e3:g}", "kOhm"],
+        ["load capacitance, each output", f"{nominal['load_f'] * 1e12:g}", "pF"],
+    ]
+    return heading("3. Operating conditions") + paragraph("""
+        The filter is specified under the conditions below, which are those of its
+        testbenches.""") + list_table(["condition", "value", "unit"], rows, [60, 25, 15]) + paragraph(f"""
+        IREF is sunk from the IREF pin to VSS and is proportional to absolute temperature
+        ({iref_na:g} nA × T / 300.15 K), which keeps the Gm of the weak-inversion pairs flat over
+        temperature. Every transconductor's Gm follows IREF, so the cutoff is proportional to it.
+        At one tenth of IREF ({iref_na / 10:g} nA at 27 °C) the cutoff is one tenth of the
+        nominal, which is the 10 Hz setting.""")
+
+
+def electrical(rows, runs, config, commit, date, changed, corners):
+    titles = [corner_title(corner, config) for corner in corners]
+    lines = heading("4. Electrical characteristics") + paragraph("""
+        The figures below were simulated at the three corners of the specification. A filter row
+        simulates the transconductor as four copies of its extracted layout (capacitance only),
+        while the bias tree, the capacitor array and the output buffer are schematics. A model
+        row comes from the Python model, fed by block simulations at the same corner. A stretch
+        row gates nothing, and a project row is the project's own beside those of the
+        specification. A row measured at fewer corners leaves the others empty.""")
+    table = []
+    for row in rows:
+        label = row.label + " (stretch)" * row.stretch + " (project row)" * (not row.locked and row.run == "A")
+        table.append([label, show_limit(row.minimum, row.maximum),
+                      *[show(row.by_corner.get(corner)) for corner in corners],
+                      row.unit, status_text(row), row.source or "none", row.run])
+    lines += list_table(["row", "limit", *titles, "unit", "status", "source", "run"], table,
+                        [22, 10, 9, 9, 9, 7, 9, 16, 5])
+
+    lines += paragraph(f"""
+        The runs named in the tables are listed below. The datasheet was generated by
+        ``python3 -m geode.datasheet`` on {date} from commit ``{commit}``.""")
+    lines += list_table(["run", "command", "result"],
+                        [[run.key, f"``{run.command}``", run.verdict] for run in runs], [6, 64, 30])
+    if changed:
+        shown = ", ".join(sorted(changed)[:8]) + ", ..." * (len(changed) > 8)
+        lines += paragraph(f"The tree was dirty when the datasheet was generated ({len(changed)} changed files:"
+                           f" {shown}).")
+    for run in runs:
+        if run.stale:
+            shown = ", ".join(run.stale[:8]) + ", ..." * (len(run.stale) > 8)
+            lines += paragraph(f"The inputs of run {run.key} differ from the tree in {len(run.stale)} files ({shown}).")
+
+    open_rows = [row for row in rows if row.state not in ("met", "measured") or row.pending]
+    if open_rows:
+        lines += paragraph("""
+            The rows below are unmet, not measured or pending, each with the reason given by the
+            pending list.""")
+        lines += list_table(["row", "status", "reason"],
+                            [[row.label, status_text(row), row.pending or "not on the pending list"]
+                             for row in open_rows], [30, 20, 50])
+
+    low, high = CROSSINGS_CUTOFF_HZ
+    tenth_low, tenth_high = CROSSINGS_CUTOFF_TENTH_HZ
+    lines += paragraph(f"""
+        Outside the sign-off run, the filter's ac benches were also run with the schematic core
+        at the eight crossings of the process, supply, temperature and passive ranges
+        (``{CROSSINGS_TARGET}``). They gave cutoffs of {low} Hz to {high} Hz, and of
+        {tenth_low} Hz to {tenth_high} Hz at one tenth of IREF.""")
+    lines += paragraph("The conditions of each row are given below.")
+    return lines + list_table(["row", "conditions"], [[row.label, row.about] for row in rows], [30, 70])
+
+
+def model_table(sweep, measured, corners, titles):
+    def per_corner(key):
+        return [show(sweep.summary[corner][key]) for corner in corners]
+
+    def amplitude(corner):
+        summary = sweep.summary[corner]
+        text = show(summary["amplitude_1pct_v"])
+        return text if summary["amplitude_1pct_reached"] else f"above {text}"
+
+    def quoted(figures):
+        return [figures.get(corner, "") for corner in corners]
+
+    def transistors(name, label):
+        row = measured.get(name)
+        if row is None or not row.by_corner:
+            return []
+        figures = [show(row.by_corner.get(corner)) for corner in corners]
+        return [[label, f"{row.source}, run {row.run}", *figures, row.unit]]
+
+    model = "model, run C"
+    schematic = f"schematic core, ``{MISMATCH_TARGET}``"
+    rows = [
+        ["cutoff", model, *per_corner("cutoff_hz"), "Hz"],
+        *transistors("cutoff", "cutoff"),
+        ["THD at 0.4 V peak differential, 25 Hz", model, *per_corner("thd_pct_0v4"), "%"],
+        *transistors("thd", "THD at 0.4 V peak differential, 25 Hz"),
+        ["amplitude at 1 % THD, 25 Hz", model, *[amplitude(corner) for corner in corners], "V peak differential"],
+        ["input-referred noise, 0.1 Hz to 1 kHz", model, *per_corner("noise_uvrms"), "uVrms"],
+        *transistors("noise", "input-referred noise, 0.1 Hz to 1 kHz"),
+        ["dynamic range", model, *per_corner("dynamic_range_db"), "dB"],
+        ["cutoff mean, 100 runs", model, *per_corner("mc_cutoff_mean_hz"), "Hz"],
+        ["cutoff sigma, 100 runs", model, *per_corner("mc_cutoff_sigma_hz"), "Hz"],
+        ["cutoff sigma, analytic", model, *per_corner("analytic_cutoff_sigma_hz"), "Hz"],
+        ["offset sigma, 100 runs", model, *per_corner("mc_offset_sigma_mv"), "mV"],
+        ["offset sigma, analytic", model, *per_corner("analytic_offset_sigma_mv"), "mV"],
+        ["cutoff mean, 30 samples", schematic, *quoted(MISMATCH_CUTOFF_MEAN_HZ), "Hz"],
+        ["cutoff sigma, 30 samples", schematic, *quoted(MISMATCH_CUTOFF_SIGMA_HZ), "Hz"],
+    ]
+    rows += transistors("offset", "offset sigma, 30 samples")
+    rows.append(["offset sigma, 30 samples", schematic, *quoted(MISMATCH_OFFSET_SIGMA_MV), "mV"])
+    return list_table(["figure", "source", *titles, "unit"], rows, [28, 24, 10, 10, 10, 18])
+
+
+def curves(sweep, measured, plot_paths, out, corners, config):
+    titles = [corner_title(corner, config) for corner in corners]
+    worst_range = min(sweep.summary[corner]["dynamic_range_db"] for corner in corners)
+    response, noise = (measured[name].source or "no run" for name in ("cutoff", "noise"))
+    return heading("5. Typical curves") + paragraph(f"""
+        The differential response at the three corners is plotted below at the nominal IREF
+        (solid) and at one tenth of it (dashed). The curves are written by the ac and ac_tenth
+        benches of run A ({response}).""") \
+        + image(plot_paths["response"], out) + paragraph(f"""
+        The differential output noise density written by the noise bench of run A ({noise}) is
+        plotted below. The input-referred noise row integrates it from 0.1 Hz to 1 kHz and
+        divides by the gain at 1 Hz.""") \
+        + image(plot_paths["noise"], out) + paragraph("""
+        THD against the peak differential input amplitude at 25 Hz is plotted below from the
+        model (run C). The dotted lines mark the 1 % limit and the 0.4 V rated amplitude.""") \
+        + image(plot_paths["thd"], out) + paragraph("""
+        The histograms below are the model's 100-run Monte Carlo of the cutoff and the
+        differential output offset at each corner, with a fixed seed (run C).""") \
+        + image(plot_paths["monte_carlo"], out) + paragraph(f"""
+        The model's figures are listed below beside the transistor-level mismatch runs. The
+        dynamic range is the 1 % THD amplitude in rms against the integrated input-referred
+        noise, {show(worst_range)} dB at the worst corner. An amplitude marked "above" did not
+        reach 1 % THD within the input range that the model characterises.""") \
+        + model_table(sweep, measured, corners, titles) \
+        + paragraph("Run C, the model sweep, was made by the commands below.") + literal(sweep.command)
+
+
+def layout(picture, out, width_um, height_um):
+    return heading("6. Layout") + paragraph("""
+        One complete reduced-gm transconductor is drawn, with its two attenuators and main pair.
+        The input pairs are placed in common centroid, and the damping capacitors are drawn over
+        the cells. The picture below is rendered from its GDS.""") \
+        + image(picture, out, "70%") + paragraph(f"""
+        The drawn core measures {width_um:.1f} um by {height_um:.1f} um
+        ({width_um * height_um:,.0f} um²), from the bounding box of its GDS.""")
+
+
+def area_section(area):
+    rows = [
+        ["transconductor core", f"{area.cores} × {area.core_um2:,.0f}", f"{area.cores * area.core_um2:,.0f}", "drawn"],
+        ["capacitor arrays", f"{area.units} units at {area.unit_pitch_um:.2f} um pitch", f"{area.capacitors_um2:,.0f}",
+         "estimated"],
+        ["bias tree", f"devices × {area.overhead:.2f}", f"{area.bias_tree_um2:,.0f}", "estimated"],
+        ["output buffer", f"devices × {area.overhead:.2f}", f"{area.buffer_um2:,.0f}", "estimated"],
+        ["total", "", f"{area.total_um2:,.0f}", "estimated"],
+    ]
+    return heading("7. Area") + paragraph("""
+        Only the transconductor core is drawn, so its area is taken from its layout, four copies
+        in the filter. The other blocks are estimated from their cells. The areas are listed
+        below in um².""") + list_table(["block", "basis", "area (um²)", "figure"], rows, [25, 35, 20, 20]) \
+        + paragraph(f"""
+        A capacitor unit is counted as its plate grown by the met3 enclosure of capm
+        ({MET3_ENCLOSURE_UM} um a side) and the spacing of separate met3 bottom plates
+        ({BOTTOM_PLATE_GAP_UM} um), from the PDK's capm rules. The bias tree and the output
+        buffer are counted as the area of their devices (gate, drain and source) times an
+        overhead factor of {area.overhead:.2f}. That factor is the drawn core's bounding box
+        ({area.core_um2:,.0f} um²) over the device area of its own schematic
+        ({area.device_core_um2:,.0f} um²). The estimate leaves out the wiring between the blocks
+        and the deep n-well rings of the followers' isolated p-wells. The damping capacitors are
+        drawn over the cells and take no area of their own. The filter's total of
+        {area.total_um2 / 1e6:.3f} mm² is therefore an estimate, of which the capacitor arrays
+        are {100 * area.capacitors_um2 / area.total_um2:.0f} %.""")
+
+
+def document(parts, draft):
+    header = [
+        ".. This file is generated by geode/datasheet.py (`make datasheet`) from the sign-off",
+        "   and model runs that it names. Edit the generator, never this file.",
+        "",
+    ]
+    title = ["=" * 32, "Geode-lowpass datasheet", "=" * 32, ""]
+    note = [".. note::", "",
+            "   Draft. The filter's figures come from ``signoff sim``, which is not a sign-off run.",
+            ""] if draft else []
+    return "\n".join(header + title + note + [line for part in parts for line in part]).rstrip() + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------------------
+
+def arguments_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m geode.datasheet", description="Write the filter's datasheet.")
+    parser.add_argument("--signoff", type=Path, default=Path("build/signoff/geode_lowpass"))
+    parser.add_argument("--core", type=Path, default=Path("build/signoff/transconductor"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/geode_lowpass.toml"))
+    parser.add_argument("--core-config", type=Path, default=Path("signoff/transconductor.toml"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--model", type=Path, default=Path("build/model-sweep"))
+    parser.add_argument("--layout", type=Path, default=Path("doc/transconductor.png"))
+    parser.add_argument("--gds", type=Path, default=Path("build/gds/transconductor.gds"))
+    parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
+    parser.add_argument("--plots", type=Path, default=None, help="default: plots/ beside --out")
+    parser.add_argument("--allow-dirty", action="store_true", help="generate from a changed tree, and say so")
+    parser.add_argument("--draft", action="store_true", help="take `signoff sim` folders, which are no sign-off")
+    return parser
+
+
+def generate(args):
+    plots_folder = args.plots or args.out.parent / "plots"
+    commit, changed = tree_state([args.out, plots_folder])
+    if changed and not args.allow_dirty:
+        raise InputError(f"the tree has {len(changed)} changed files ({', '.join(changed[:5])}); "
+                         "commit them, or give --allow-dirty")
+
+    # inputs, every one read before anything is written
+    sweep = read_sweep(args.model)
+    config, filter_run, rows = read_signoff("A", args.signoff, args.config, args.pending, args.draft)
+    _, core_run, core_rows = read_signoff("B", args.core, args.core_config, args.pending, args.draft)
+    stale = [run for run in (filter_run, core_run) if run.stale]
+    if stale and not args.allow_dirty:
+        raise InputError(f"the inputs of run {stale[0].key} differ from the tree: {', '.join(stale[0].stale[:5])}")
+    nominal = bench_curves(args.signoff, "ac", "response.txt", ("frequency", "response"), CORNERS)
+    tenth = bench_curves(args.signoff, "ac_tenth", "response.txt", ("frequency", "response"), CORNERS)
+    densities = bench_curves(args.signoff, "noise", "noise_density.txt", ("frequency", "onoise_spectrum"), CORNERS)
+    if not args.layout.is_file():
+        raise InputError(f"{args.layout} is missing (made by `make picture`)")
+    width_um, height_um = core_box(args.gds)
+    area = estimate_area(width_um, height_um)
+    ports = top_ports(ROOT / "ip" / "geode_lowpass.spice", "geode_lowpass")
+    bench_nominal, bench_tenth = fixture(ROOT / "benches" / "ac.sp"), fixture(ROOT / "benches" / "ac_tenth.sp")
+
+    # plots
+    paths = {name: plots_folder / file for name, file in PLOTS.items()}
+    plots.response(nominal, tenth, paths["response"])
+    plots.noise(densities, paths["noise"])
+    plots.thd(sweep.thd, paths["thd"])
+    plots.monte_carlo(sweep.monte_carlo, paths["monte_carlo"])
+
+    # text
+    runs = [filter_run, core_run, Run("C", "make model-sweep", "sweep of the model at three corners", [])]
+    date = datetime.date.today().isoformat()
+    parts = [
+        description(),
+        pins(ports),
+        conditions(config, bench_nominal, bench_tenth),
+        electrical(rows + core_rows, runs, config, commit, date, changed, CORNERS),
+        curves(sweep, {row.name: row for row in rows}, paths, args.out, CORNERS, config),
+        layout(args.layout, args.out, width_um, height_um),
+        area_section(area),
+    ]
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(document(parts, args.draft))
+
+
+def main(arguments=None):
+    args = arguments_parser().parse_args(arguments)
+    try:
+        generate(args)
+    except (InputError, OSError) as error:
+        print(f"Error: datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
