@@ -48,7 +48,19 @@ The table below gives the figures at the three corners of the specification. Eve
 | output steps on an ECG-like record, against an ideal 120 Hz response | at most 1.2 | 0.961 | 0.930 | 0.983 | ratio |
 | settling after a 10 ms supply ramp (from 0.4 V) and a 100 us ramp from 0 V | at most 10 | 2.30 | 3.41 | 0.93 | mV |
 
-The drawn core alone meets its own row (`signoff run signoff/transconductor.toml`): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS. The model rows (agreement with the transistors and the dynamic range) have no model yet and stand in `signoff/pending` with the other parts still to be built.
+The drawn core alone meets its own row (`signoff run signoff/transconductor.toml`): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS. The datasheet, `doc/datasheet.rst`, carries the full table with the source and the run of every figure, the typical curves and the area.
+
+The Python model (`geode/model.py`) takes its parameters at each corner from block simulations that its own command bench (`model`, `geode/model_bench.py`) makes through the sign-off's netlists, with the extracted core where it is drawn. The agreement and the dynamic range below were printed by that sign-off run, the 1 % THD amplitude and the Monte Carlo by `make model-sweep` on the same revision, and the checks by `make thd-amplitude`, `make mismatch` and the sign-off's offset row.
+
+| figure | tt | ss | ff | check |
+|---|---|---|---|---|
+| model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.98 % | 1.03 % | 0.95 % | |
+| 1 % THD amplitude at 25 Hz, V peak differential | 1.105 | 0.835 | above 1.2 | transistors pass 1 % between 1.0 V and 1.1 V at tt and between 0.8 V and 1.0 V at ss, and give 0.68 % at 1.2 V at ff |
+| dynamic range, at least 64 dB (stretch) | 74.1 | 72.4 | 73.9 (with 1.2 V) | |
+| Monte Carlo cutoff sigma, 100 runs, Hz | 1.88 | 1.85 | 1.85 | 1.81 Hz in 30 transistor samples at tt (schematic core, `make mismatch`) |
+| Monte Carlo offset sigma, 100 runs, mV | 6.19 | 6.28 | 6.07 | 7.06 mV in the sign-off's 30 samples at tt |
+
+The model's noise lies within 1 uVrms of the transistors' at every corner. At ff the model's THD stays under 1 % up to 1.2 V, the top of the specified amplitude range, so that corner's dynamic range is taken at 1.2 V and is a lower bound.
 
 ## 3. Drawn core
 
@@ -81,6 +93,9 @@ The picture `doc/transconductor.png` is generated from the GDS by `layout/render
 | `make headroom` | unit-pair headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V |
 | `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, outside CI |
 | `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, outside CI |
+| `make model-sweep` | the model's bench at tt, ss and ff, then its full THD-against-amplitude sweep and 100-run Monte Carlo into `build/model-sweep/` |
+| `make thd-amplitude` | the transistor-level THD bench at 0.4 V to 1.2 V peak differential at tt, ss and ff, outside CI |
+| `make datasheet` | regenerates `doc/datasheet.rst` and `doc/plots/` from the last `signoff run` of both configurations and the model sweep |
 
 ## 5. Required tools
 
@@ -97,7 +112,9 @@ The folders of the repository are listed below.
 | `benches/` | row benches of the whole filter, and `benches/records/` with the generated ECG-like record and its generator |
 | `benches/blocks/` | block benches, with no locked row |
 | `sizing/` | the gm/ID sweep and its generated tables |
-| `geode/` | measurement code run after the thd, transient, loop and record benches |
+| `geode/` | measurement code run after the thd, transient, loop and record benches, the model with its characterisation and command bench, its sweep, and the datasheet generator with its plots |
+| `benches/model/` | deck templates that the model's command bench fills in and runs at each corner |
+| `doc/datasheet.rst`, `doc/plots/` | the generated datasheet and its curves |
 | `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and mismatch runs, outside CI |
 | `doc/design_review.rst` | findings of the design review with their fixes and covering runs |

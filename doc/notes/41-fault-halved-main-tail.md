@@ -6,7 +6,7 @@ The main OTA's tail mirrors the local bias line NB one to one, with the same W=2
 
 ## 41.2 Runs
 
-Both runs were made on commit 0147cbe with the model's files as committed next, in a copy of the project to which the patch was applied and whose core was redrawn with `make layout`. `signoff extract signoff/transconductor.toml transconductor` matched the patched layout against the patched schematic. The filter figures come from `signoff sim signoff/geode_lowpass.toml ac --corner tt_27c_1v80` and the model's from `signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80`. The clean figures are those of the same model bench on the unpatched tree.
+The patch was applied to a clone of commit 4caa5a4 and the core redrawn with `make layout`. The model's figures come from `signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80` in that clone, which also runs the transistor-level filter's ac response. On a copy of commit 0147cbe with the same patch, `signoff extract signoff/transconductor.toml transconductor` matched the patched layout against the patched schematic, and `signoff sim signoff/geode_lowpass.toml ac --corner tt_27c_1v80` gave the same 42.25 Hz. The clean figures are those of the sign-off run's model bench on commit 4caa5a4, unpatched.
 
 The table below compares the clean and the patched design at tt_27c_1v80.
 

@@ -28,7 +28,7 @@ The block runs give the model the keys below, all added to parameters.json besid
 | transconductor.surface | extracted core's output current, -0.3 V to 0.3 V in 20 mV steps at each level, output held at the level |
 | output_buffer.follower | one follower's output against its input, 10 mV steps over the levels |
 
-The levels run from VCM - 0.8 V to VCM + 0.8 V in 50 mV steps, none above VDD (0.2 V to 1.8 V at tt and ff, 0.2 V to 1.6 V at ss). The level runs are one DC sweep of an index source that drives B-sources for the common mode and the differential input, its offsets rising at one level and falling at the next. A nested DC sweep starts each level again from gmin stepping, so the core's gm run alone took 70 s for 90 points, and the index sweep takes about 11 s for 1,089 points. Its gm agrees with the nested sweep to within 0.05 % from 0.3 V to 1.65 V. The model command at tt_27c_1v80 now takes 66 s (`signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80 --out build/helper_d/tt`), against 137 s before.
+The levels run from VCM - 0.8 V to VCM + 0.8 V in 50 mV steps, none above VDD (0.2 V to 1.8 V at tt and ff, 0.2 V to 1.6 V at ss). The level runs are one DC sweep of an index source that drives B-sources for the common mode and the differential input, its offsets rising at one level and falling at the next. A nested DC sweep starts each level again from gmin stepping, so the core's gm run alone took 70 s for 90 points, and the index sweep takes about 11 s for 1,089 points. Its gm agrees with the nested sweep to within 0.25 % for the cells and 0.16 % for the core, and to within 0.05 % for the core from 0.4 V up. The model command at tt_27c_1v80 now takes 66 s (`signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80 --out build/helper_d/tt`), against 137 s before.
 
 ## 51.3 Results
 
@@ -54,7 +54,7 @@ The 1 % amplitude, the dynamic range and the surface figure of each corner follo
 | ss_0c_1v62 | 0.835 V | 0.845 V | 72.39 dB | 12.6 |
 | ff_70c_1v98 | not reached, 0.69 % at 1.2 V | not reached, 0.68 % at 1.2 V | 73.86 dB | 0.22 |
 
-The ss surface figure comes from the levels within 0.2 V of its 1.62 V supply (3.3 % at 1.4 V, 12.6 % at 1.6 V). From 0.2 V to 1.3 V the model stays within 1 % of the full current at every corner.
+The ss surface figure comes from the levels within 0.25 V of its 1.62 V supply, where the error rises from about 1.4 % at 1.35 V to 12.6 % at 1.6 V. Between 0.25 V and 1.3 V the model stays within about 1 % of the full current at every corner.
 
 ## 51.4 Attempts
 
@@ -73,4 +73,4 @@ Each step below was judged on the tt THD against the transistors and on the extr
 
 ## 51.5 Limits
 
-The model's THD at 0.4 V is 20 % above the transistors' at tt and 43 % above at ff, where it is below 0.01 %. At ss the gm_cm table ends at 1.6 V, 20 mV under VDD, so the model reaches 1.199 V and not 1.2 V there. The levels within 0.2 V of VDD are where the loads leave saturation, and the model's mirror loss follows the zero-input current there only to about 12 % of the full current at ss.
+The model's THD at 0.4 V is 20 % above the transistors' at tt and 43 % above at ff, where it is below 0.01 %. At ss the gm_cm table ends at 1.6 V, 20 mV under VDD, so the model reaches 1.199 V and not 1.2 V there. The levels within 0.25 V of VDD are where the loads leave saturation, and there the model's mirror loss follows the extracted core only to about 12 % of the full current at ss. The largest amplitude that reaches them at ss lies far above its 1 % amplitude.
