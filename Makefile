@@ -120,10 +120,13 @@ mismatch:
 
 MODEL_CORNERS := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
 
+MODEL_RUN     := signoff sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
+
 model-sweep: build
 	rm -rf build/model
-	$(SIGNOFF) sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
-	$(PYTHON) -m geode.sweep --runs build/model/spec/model --out build/model-sweep
+	$(MODEL_RUN)
+	$(PYTHON) -m geode.sweep --runs build/model/spec/model --out build/model-sweep \
+	    --made-by "$(MODEL_RUN)"
 
 # The transistor-level THD against amplitude, the check of the model's sweep.
 # The thd row holds at 0.4 V only, so its misses at larger amplitudes are

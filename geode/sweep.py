@@ -129,12 +129,14 @@ def plot_monte_carlo(path, results):
     plt.close(figure)
 
 
-def commands(runs, out, corners):
-    """The signoff run behind the corner folders, where they sit in its
-    spec/model folder, then this sweep."""
+def commands(runs, out, corners, made_by=None):
+    """The signoff run behind the corner folders (as given, or else rebuilt
+    where they sit in its spec/model folder), then this sweep."""
     lines = []
     runs = Path(runs)
-    if runs.name == "model" and runs.parent.name == "spec":
+    if made_by:
+        lines.append(made_by)
+    elif runs.name == "model" and runs.parent.name == "spec":
         lines.append(f"signoff sim {CONFIGURATION} model --corner {','.join(corners)} "
                      f"--out {runs.parent.parent}")
     lines.append(f"python3 -m geode.sweep --runs {runs} --out {out}")
@@ -149,6 +151,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m geode.sweep")
     parser.add_argument("--runs", required=True, help="spec/model folder of the model bench")
     parser.add_argument("--out", required=True, help="folder of the sweep's tables and plots")
+    parser.add_argument("--made-by", help="the command that made the runs folder")
     options = parser.parse_args(arguments)
     out = Path(options.out)
     try:
@@ -168,7 +171,8 @@ def main(arguments):
                   f"offset sigma {summary['mc_offset_sigma_mv']:.2f} mV")
         plot_thd(out / "thd.png", results)
         plot_monte_carlo(out / "monte_carlo.png", results)
-        (out / "command.txt").write_text(commands(options.runs, options.out, list(results)))
+        (out / "command.txt").write_text(commands(options.runs, options.out, list(results),
+                                                        options.made_by))
     except (OSError, ValueError) as error:
         print(f"Error: {error}")
         return 1
