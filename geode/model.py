@@ -486,11 +486,6 @@ def level_table(curve, step_v=LEVEL_STEP_V):
     return Table(float(grid[0]), float(grid[1] - grid[0]), _natural_spline(curve.x, curve.y, grid))
 
 
-def pair_current(vd, itail_a, slope_n, thermal_voltage_v):
-    """Weak-inversion pair, itail tanh(vd / (2 n UT))."""
-    return itail_a * np.tanh(np.asarray(vd, dtype=float) / (2.0 * slope_n * thermal_voltage_v))
-
-
 @dataclass(frozen=True)
 class PairLaw:
     rising:      Table

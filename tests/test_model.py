@@ -222,10 +222,10 @@ def tanh_law(tail=20e-9, slope_n=1.43, conductance=0.0, rest=None, rising=None):
                          flat(0.0, -8, 8), flat(0.0, -8, 8), conductance, tail / scale, 1.0)
 
 
-def test_main_pair_third_harmonic_is_x_squared_over_12():
+def test_pair_third_harmonic_is_x_squared_over_12():
     slope = 1.35
     x = 0.1
-    current = model.pair_current(sine(x * 2 * slope * UT), 20e-9, slope, UT)
+    current, _, _ = tanh_law(slope_n=slope).current(sine(x * 2 * slope * UT), 1.0)
     assert model.harmonic_distortion_pct(current, 1) == pytest.approx(100 * x ** 2 / 12, rel=1e-2)
 
 

@@ -80,7 +80,7 @@ The picture `doc/transconductor.png` is generated from the GDS by `layout/render
 
 ## 4. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. `.ci/run` installs what it needs and calls `make build` and `make test` from a clean clone. On this revision a whole `.ci/run` took 639 s on 8 cores, with the filter's rows on the extracted core. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. `.ci/run` installs what it needs and calls `make build` and `make test` from a clean clone. A whole `.ci/run` of commit f7b983b, on a clean clone with an empty HOME, took 637 s on 8 cores, with the filter's rows on the extracted core and the model bench at three corners. The targets are listed below.
 
 | target | what it does |
 |---|---|
