@@ -55,7 +55,7 @@ The Python model (`geode/model.py`) takes its parameters at each corner from blo
 | figure | tt | ss | ff | check |
 |---|---|---|---|---|
 | model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.98 % | 1.03 % | 0.95 % | |
-| 1 % THD amplitude at 25 Hz, V peak differential | 1.105 | 0.835 | above 1.2 | transistors pass 1 % between 1.0 V and 1.1 V at tt and between 0.8 V and 1.0 V at ss, and give 0.68 % at 1.2 V at ff |
+| 1 % THD amplitude at 25 Hz, V peak differential | 1.105 | 0.835 | above 1.2 | transistors give 0.92 % at 1.1 V and 2.73 % at 1.2 V at tt, 0.65 % at 0.8 V and 3.22 % at 1.0 V at ss, and 0.68 % at 1.2 V at ff |
 | dynamic range, at least 64 dB (stretch) | 74.1 | 72.4 | 73.9 (with 1.2 V) | |
 | Monte Carlo cutoff sigma, 100 runs, Hz | 1.88 | 1.85 | 1.85 | 1.81 Hz in 30 transistor samples at tt (schematic core, `make mismatch`) |
 | Monte Carlo offset sigma, 100 runs, mV | 6.19 | 6.28 | 6.07 | 7.06 mV in the sign-off's 30 samples at tt |
