@@ -120,7 +120,7 @@ mismatch:
 
 MODEL_CORNERS := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
 
-MODEL_RUN     := signoff sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
+MODEL_RUN     := $(SIGNOFF) sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
 
 model-sweep: build
 	rm -rf build/model
