@@ -51,7 +51,10 @@ picture: layout
 # Main job: the filter at the typical corner
 # ----------------------------------------------------------------------------
 
-sim: $(PACKAGES)
+# The filter simulates the extracted core, so every target that runs a bench
+# of the filter's configuration builds the core's GDS first.
+
+sim: build
 	$(SIGNOFF) sim $(MAIN) ac --corner $(TYPICAL)
 	$(SIGNOFF) sim $(MAIN) transient --corner $(TYPICAL)
 
@@ -63,7 +66,7 @@ test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-pytest: $(PACKAGES)
+pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -80,7 +83,7 @@ pending:
 # Recorded runs outside CI
 # ----------------------------------------------------------------------------
 
-headroom:
+headroom: build
 	$(SIGNOFF) sim $(MAIN) headroom --corner ss_0c_1v62
 	$(SIGNOFF) sim $(MAIN) headroom --corner ff_70c_1v98 --at vdd=1.62
 
