@@ -78,7 +78,7 @@ def run(device, corner, section, temp, vsb, library):
     with tempfile.TemporaryDirectory(prefix="sweep_") as folder:
         Path(folder, "sweep.sp").write_text(deck(device, section, temp, vsb, library))
         result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True)
         data_path = Path(folder, "sweep.dat")
         if result.returncode != 0 or not data_path.is_file():
             raise RuntimeError(f"ngspice failed for {device} at {corner}:\n{result.stdout[-2000:]}"

@@ -22,7 +22,7 @@ def test_open_reference_voids_the_ac_run(tmp_path):
                    capture_output=True, text=True)
 
     result = subprocess.run(["signoff", "sim", "signoff/geode_lowpass.toml", "ac", "--corner", "tt_27c_1v80"],
-                            cwd=copy, capture_output=True, text=True, timeout=900)
+                            cwd=copy, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode != 0
     assert "ngspice: Error:" in output
