@@ -6,8 +6,18 @@
 
 * input pair
 * L=4 keeps gm/gds near 200, 10 nA at 3.2 nA/sq (area 50) is IC about 0.05
-xin_p     DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/4} ad={0.0725*area} as={0.0725*area} pd={area/2+0.58} ps={area/2+0.58}
-xin_n     OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/4} ad={0.0725*area} as={0.0725*area} pd={area/2+0.58} ps={area/2+0.58}
+* Four fingers a device as drawn, ABBA in the lower row and BAAB in the upper.  The source and
+* drain columns are 0.36 um wide: an end column belongs to its finger alone, a column between
+* two fingers is shared half and half, and pd, ps are the columns' whole perimeters shared the
+* same way, which is how Magic extracts them.
+xin_p_0   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.0225*area}   as={0.01125*area}  pd={area/8+0.72}   ps={area/16+0.36}
+xin_n_0   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.01125*area}  as={0.01125*area}  pd={area/16+0.36}  ps={area/16+0.36}
+xin_n_1   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.01125*area}  as={0.01125*area}  pd={area/16+0.36}  ps={area/16+0.36}
+xin_p_1   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.0225*area}   as={0.01125*area}  pd={area/8+0.72}   ps={area/16+0.36}
+xin_n_2   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.0225*area}   as={0.01125*area}  pd={area/8+0.72}   ps={area/16+0.36}
+xin_p_2   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.01125*area}  as={0.01125*area}  pd={area/16+0.36}  ps={area/16+0.36}
+xin_p_3   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.01125*area}  as={0.01125*area}  pd={area/16+0.36}  ps={area/16+0.36}
+xin_n_3   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16}  ad={0.0225*area}   as={0.01125*area}  pd={area/8+0.72}   ps={area/16+0.36}
 
 * tail, 1:1 from NB
 * 40 um2 at 200 nA/sq for about 1.2 % current matching
