@@ -338,20 +338,25 @@ def damping_cap(d, x0, l0, island_x):
     """0.8 pF cap_mim_m3_1 over the cell: top plate to DD, bottom plate to VDD.
 
     The met3 bottom plate reaches the VDD rail, where it meets met2 through a
-    row of via2 beside the capm.  The top plate (capm, met4) comes down to a
-    met3 island over the DD line, 1.4 um below the capm.
+    row of via2 beside the capm.  The top plate comes down to a met3 island
+    over the DD line, 1.4 um below the capm, through one met4 strap.
     """
     bottom, top = l0 - 8500, l0 + 11500
     d.box("capm", x0, bottom, x0 + 20000, top)
-    d.box("met4", x0, bottom, x0 + 20000, top)
     d.box("met3", x0 - 140, bottom - 140, x0 + 20140, l0 + 12400)
-    d.cuts("via3", 200, 1800, x0 + 400, bottom + 400, x0 + 19600, top - 400)
     d.cuts("via2", 200, 200, x0, l0 + 12000, x0 + 20000, l0 + 12200)
+
+    # top plate contact
+    # Magic puts capm on a plane of its own and sees no shield between met4
+    # and the met3 bottom plate, so every um2 of met4 over the capm extracts
+    # as false capacitance from DD to VDD.  Three via3 at the plate's edge,
+    # under the end of the strap, are enough for a capacitor at 10 nA.
+    d.cuts("via3", 200, 200, island_x - 100, bottom + 400, island_x + 100, bottom + 1400)
 
     island = bottom - 1400
     d.box("met3", island_x - 300, island - 1000, island_x + 300, island)
     d.box("via3", island_x - 100, island - 400, island_x + 100, island - 200)
-    d.box("met4", island_x - 300, island - 500, island_x + 300, bottom)
+    d.box("met4", island_x - 300, island - 500, island_x + 300, bottom + 1500)
     d.via2(island_x, island - 760)
     d.box("met2", island_x - 185, island - 1360, island_x + 185, island - 760)
     d.via(island_x, island - 1200)
