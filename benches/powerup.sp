@@ -9,17 +9,16 @@ Geode-lowpass power-up from a slow supply
 .param iref = 20n
 
 * supply ramp: 0 V to base in 100 us, then base to VDD over slow
-.param base  = 0.4
+* The slow ramp rises from 0 V at tt and ss.  At ff_70c_1v98, the one corner
+* at 1.98 V, ngspice still crawls below 0.4 V, so there it steps to 0.4 V in
+* 100 us first.
+.param base  = {vdd > 1.9 ? 0.4 : 0}
 .param slow  = 10m
 
 * ----------------------------------------------------------------------------
 * Fixture
 * ----------------------------------------------------------------------------
 
-* The slow ramp starts with a 100 us step to 0.4 V.  Below that level, with
-* a slow supply, ngspice takes steps of 1 ns to 4 ns at up to 0.2 s each, and
-* a 10 ms ramp from 0 V did not finish in 25 minutes.  A step to 0.1 V or
-* 0.2 V still crawls at ff_70c_1v98, one to 0.4 V does not at any corner.
 Vdd   VDD   0     pwl(0 0 100u {min(base, vdd)} {100u + slow} {vdd})
 Vss   VSS   0     0
 
@@ -54,6 +53,11 @@ Cln   OUTN  VSS   10p
 * Gear integration, because trapezoidal steps ring on the femtofarad nodes
 * inside the unit pairs and the run stalls.
 .options method=gear
+
+* 100 TOhm from every node to ground (10 fA at 1 V).  Without it the nodes of
+* the unpowered filter are held by femtoamperes, and a slow ramp from 0 V
+* crawls at steps of 1 ns to 4 ns.  It moves settle_mv by under 0.01 mV.
+.options rshunt=1e14
 
 .control
 set num_threads=1
