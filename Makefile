@@ -125,7 +125,7 @@ MODEL_RUN     := $(SIGNOFF) sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --o
 model-sweep: build
 	rm -rf build/model
 	$(MODEL_RUN)
-	$(PYTHON) -m geode.sweep --runs build/model/spec/model --out build/model-sweep \
+	$(PYTHON) -m geode.model_sweep --runs build/model/spec/model --out build/model-sweep \
 	    --made-by "$(MODEL_RUN)"
 
 # The transistor-level THD against amplitude, the check of the model's sweep.

@@ -434,14 +434,16 @@ def pair_cell(template, name, corner, levels, **more):
 
 
 def transconductor(corner, levels):
-    """Extracted core: Gm, attenuation, capacitances, bias currents, noise and
-    the current over the common mode and the differential input."""
+    """Extracted core: Gm and its phase at 100 Hz as a delay, attenuation,
+    capacitances, bias currents, noise and the current over the common mode
+    and the differential input."""
     name = "transconductor"
     offsets = surface_offsets()
     fields = deck_fields(corner, **path_fields(levels, offsets))
     work, log = run_deck("transconductor.sp", name, fields, corner["folder"])
     check_follower(name, log)
-    values = printed_values(log, ["ib1_a", "ib2_a", "ib3_a", "ib4_a", "ibuf_a", "cin_f", "cout_f"])
+    values = printed_values(log, ["ib1_a", "ib2_a", "ib3_a", "ib4_a", "ibuf_a", "cin_f", "cout_f",
+                                  "core_delay_s"])
     bias = {"ib_a": [values[f"ib{index}_a"] for index in range(1, 5)], "ibuf_a": values["ibuf_a"]}
     if min(bias["ib_a"] + [bias["ibuf_a"]]) <= 0:
         raise ValueError("a bias tree output carries no current")
@@ -462,7 +464,7 @@ def transconductor(corner, levels):
     held, current = measure.read_columns(work / "output.txt", 2)
     table = read_level_sweep(work, levels, offsets)
     core = {"gm_s": gm, "gout_s": -slope_at(held, current, 0.0),
-            "cin_f": values["cin_f"], "cout_f": values["cout_f"],
+            "cin_f": values["cin_f"], "cout_f": values["cout_f"], "delay_s": values["core_delay_s"],
             "offset_v": zero_crossing(vd, iout),
             "transfer": {"vd_v": vd.tolist(), "iout_a": iout.tolist()},
             "gm_cm": common_mode_gm(table, levels, offsets),

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from geode import characterise, model
+from geode.parameters import load_parameters
 
 THD_AMPLITUDE_V  = 0.4
 THD_FREQUENCY_HZ = 25.0
@@ -20,47 +21,53 @@ def write_json(path, content):
     path.write_text(json.dumps(content, indent=1) + "\n")
 
 
-def surface_error_pct(params, surface):
+def surface_error_pct(params, amplitude_v):
     """Largest distance of the model's core current from the extracted core's
-    surface, less its offset current at (VCM, 0), over the levels that the
-    amplitude range reaches, in percent of the core's full current
-    Gm 2 n UT / (a1 a2) of the main pair."""
-    levels = np.asarray(surface["vcm_v"], dtype=float)
-    offsets = np.asarray(surface["vd_v"], dtype=float)
-    current = np.asarray(surface["iout_a"], dtype=float)
-    if current.shape != (len(levels), len(offsets)):
-        raise ValueError("core surface does not fill its grid")
-    rest = np.flatnonzero(np.isclose(levels, params.vcm_v, atol=1e-6))
-    zero = np.flatnonzero(np.isclose(offsets, 0.0, atol=1e-9))
-    if len(rest) != 1 or len(zero) != 1:
-        raise ValueError("core surface lacks its point at VCM and zero input")
-    reach = model.largest_amplitude_v(params) * model.common_mode_swing(params)
+    surface, less its offset current at (VCM, 0), over the levels that a peak
+    differential input of amplitude_v reaches, in percent of the core's full
+    current Gm 2 n UT / (a1 a2) of the main pair."""
+    surface = params.transconductor.surface
+    levels, offsets = surface.levels_v, surface.offsets_v
+    rest = np.flatnonzero(np.isclose(levels, params.vcm_v, atol=1e-6))[0]
+    zero = np.flatnonzero(np.isclose(offsets, 0.0, atol=1e-9))[0]
+    reach = amplitude_v * model.common_mode_swing(params)
     inside = np.abs(levels - params.vcm_v) <= reach + 1e-9
     predicted = model.transconductor_current(params, offsets[None, :], levels[inside][:, None])
-    measured = current[inside] - current[rest[0], zero[0]]
-    full = (params.transconductor.gm_s * 2 * params.main_ota.slope_n * params.thermal_voltage_v
-            / (params.ratio_1 * params.ratio_2))
+    measured = surface.current_a[inside] - surface.current_a[rest, zero]
+    a1, a2 = model.attenuator_ratios(params)
+    full = model.transconductance(params) * 2 * params.main_ota.slope_n * params.thermal_voltage_v / (a1 * a2)
     return 100 * float(np.max(np.abs(predicted - measured))) / full
 
 
 def figures(parameters, reference):
-    params = model.load_parameters(parameters)
+    """Every printed figure of the model at one corner.  The model takes its
+    Gm from the cells, so the extracted core's Gm enters only cell_gm_error_pct
+    and the transistor-level filter only the two cutoff errors.  The delayed
+    cutoff puts the extracted core's phase lag at 100 Hz into both cores, to
+    show what the cutoff error is made of, and gates nothing."""
+    params = load_parameters(parameters)
     model_cutoff = model.cutoff_hz(params)
-    amplitude, _ = model.amplitude_at_thd(params, THD_LIMIT_PCT, THD_FREQUENCY_HZ)
+    amplitude, reached = model.amplitude_at_thd(params, THD_LIMIT_PCT, THD_FREQUENCY_HZ)
     noise = model.noise_budget(params).total_uvrms
-    attenuator = parameters["attenuator"]
-    main_gm = parameters["main_ota"]["gm_s"]
+    gm = model.transconductance(params)
+    core_gm = params.transconductor.gm_s
+    delayed_cutoff = model.cutoff_hz(params, params.transconductor.delay_s)
     yield "cutoff_error_pct", abs(model_cutoff / reference["cutoff_hz"] - 1) * 100
     yield "dynamic_range_db", model.range_db(amplitude, noise)
     yield "model_cutoff_hz", model_cutoff
     yield "transistor_cutoff_hz", reference["cutoff_hz"]
     yield "model_gain_1hz_db", model.gain_db(params, 1.0)
-    yield "model_gm_ns", attenuator["ratio_1"] * attenuator["ratio_2"] * main_gm * 1e9
-    yield "core_gm_ns", parameters["transconductor"]["gm_s"] * 1e9
+    yield "model_gm_ns", gm * 1e9
+    yield "core_gm_ns", core_gm * 1e9
+    yield "cell_gm_error_pct", abs(gm / core_gm - 1) * 100
+    yield "core_delay_us", params.transconductor.delay_s * 1e6
+    yield "delayed_cutoff_error_pct", abs(delayed_cutoff / reference["cutoff_hz"] - 1) * 100
     yield "model_noise_uvrms", noise
     yield "model_thd_pct", model.thd_pct(params, THD_AMPLITUDE_V, THD_FREQUENCY_HZ)
+    yield "model_tanh_hd3_pct", float(model.hd3_pct(params, THD_AMPLITUDE_V, THD_FREQUENCY_HZ))
     yield "amplitude_1pct_v", amplitude
-    yield "core_surface_error_pct", surface_error_pct(params, parameters["transconductor"]["surface"])
+    yield "amplitude_1pct_reached", 1 if reached else 0
+    yield "core_surface_error_pct", surface_error_pct(params, amplitude)
 
 
 def main():

@@ -104,10 +104,11 @@ wrdata output.txt i(vout)
 dc vindex 1 $PATH_END 1
 wrdata common_mode.txt v(cm) v(vd) i(vout)
 
-* input capacitance, INN and OUT held
+* input capacitance and the phase of Gm, INN and OUT held
 ac lin 1 100 100
 let cin_f = imag(-i(vip))/(2*pi*100)
-print cin_f
+let core_delay_s = -ph(i(vout))/(2*pi*100)
+print cin_f core_delay_s
 
 * output capacitance, inputs held
 alter vip acmag=0

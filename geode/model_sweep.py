@@ -1,5 +1,5 @@
 # ============================================================================
-# sweep.py   Long model sweeps over the corners of the model bench
+# model_sweep.py   Long model sweeps over the corners of the model bench
 # ============================================================================
 
 import argparse
@@ -14,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from geode import model  # noqa: E402
+from geode import mismatch, model  # noqa: E402
+from geode.parameters import load_parameters  # noqa: E402
 
 SWEEP_STEP_V      = 0.05
 THD_AMPLITUDE_V   = 0.4
@@ -49,7 +50,7 @@ def sweep_amplitudes(params):
 
 
 def run_corner(folder):
-    params = model.load_parameters(folder / "parameters.json")
+    params = load_parameters(folder / "parameters.json")
     if params.corner != folder.name:
         raise ValueError(f"{folder}/parameters.json names corner {params.corner}")
 
@@ -57,7 +58,7 @@ def run_corner(folder):
     thd = model.thd_sweep(params, amplitudes)
     budget = model.noise_budget(params)
     amplitude, reached = model.amplitude_at_thd(params)
-    carlo = model.monte_carlo(params, runs=MONTE_CARLO_RUNS)
+    carlo = mismatch.monte_carlo(params, runs=MONTE_CARLO_RUNS)
 
     summary = {
         "cutoff_hz":                model.cutoff_hz(params),
@@ -73,7 +74,7 @@ def run_corner(folder):
         "mc_offset_sigma_mv":       float(np.std(carlo.offset_mv, ddof=1)),
         "analytic_cutoff_sigma_hz": carlo.analytic_cutoff_sigma_hz,
         "analytic_offset_sigma_mv": carlo.analytic_offset_sigma_mv,
-        "gm_ns":                    params.transconductor.gm_s * 1e9,
+        "gm_ns":                    model.transconductance(params) * 1e9,
     }
     return params, amplitudes, thd, carlo, summary
 
@@ -139,7 +140,7 @@ def commands(runs, out, corners, made_by=None):
     elif runs.name == "model" and runs.parent.name == "spec":
         lines.append(f"signoff sim {CONFIGURATION} model --corner {','.join(corners)} "
                      f"--out {runs.parent.parent}")
-    lines.append(f"python3 -m geode.sweep --runs {runs} --out {out}")
+    lines.append(f"python3 -m geode.model_sweep --runs {runs} --out {out}")
     return "\n".join(lines) + "\n"
 
 
@@ -148,7 +149,7 @@ def commands(runs, out, corners, made_by=None):
 # ----------------------------------------------------------------------------
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m geode.sweep")
+    parser = argparse.ArgumentParser(prog="python3 -m geode.model_sweep")
     parser.add_argument("--runs", required=True, help="spec/model folder of the model bench")
     parser.add_argument("--out", required=True, help="folder of the sweep's tables and plots")
     parser.add_argument("--made-by", help="the command that made the runs folder")
@@ -161,12 +162,12 @@ def main(arguments):
         out.mkdir(parents=True, exist_ok=True)
         for corner, (_, amplitudes, thd, carlo, summary) in results.items():
             write_corner(out, corner, amplitudes, thd, carlo, summary)
+            bound = "" if summary["amplitude_1pct_reached"] else "above "
             print(f"{corner}: cutoff {summary['cutoff_hz']:.2f} Hz, "
                   f"noise {summary['noise_uvrms']:.1f} uVrms, "
                   f"THD {summary['thd_pct_0v4']:.4f} % at 0.4 V, "
-                  f"1 % THD at {summary['amplitude_1pct_v']:.3f} V"
-                  f"{'' if summary['amplitude_1pct_reached'] else ' (not reached)'}, "
-                  f"DR {summary['dynamic_range_db']:.1f} dB, "
+                  f"1 % THD {bound or 'at '}{summary['amplitude_1pct_v']:.3f} V, "
+                  f"DR {bound}{summary['dynamic_range_db']:.1f} dB, "
                   f"MC cutoff sigma {summary['mc_cutoff_sigma_hz']:.2f} Hz, "
                   f"offset sigma {summary['mc_offset_sigma_mv']:.2f} mV")
         plot_thd(out / "thd.png", results)

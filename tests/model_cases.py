@@ -1,0 +1,83 @@
+# ============================================================================
+# model_cases.py   Parameter sets for the model's tests
+# ============================================================================
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The parameters.json that the model bench wrote at tt_27c_1v80 (its comment
+# key names the run), so that every key of a real characterisation is present.
+CASE = ROOT / "tests" / "cases" / "model_parameters.json"
+
+# Copies of ip/unit_pair.spice and ip/main_ota.spice with the input devices
+# drawn as four fingers (W = area/16, main pair 12.5 um, cascodes 5 um), as
+# the drawn core has them.
+SPLIT = ROOT / "tests" / "cases" / "split_fingers"
+
+CORE_CELLS = ("unit_pair_50", "unit_pair_200", "main_ota")
+UT         = 0.025865
+LEVELS     = [0.2, 1.0, 1.8]
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def white(density):
+    return {"freq_hz": [0.1, 1000.0], "input_v2_per_hz": [density, density],
+            "white_v2_per_hz": density, "flicker_v2": 0.0}
+
+
+def follower(points=161, shift=0.45, gain=1.0, knee=None):
+    vin = np.linspace(0.2, 1.8, points)
+    vout = gain * (vin - shift)
+    if knee is not None:
+        vout = np.maximum(vout, gain * (knee - shift))
+    return {"vin_v": vin.tolist(), "vout_v": vout.tolist()}
+
+
+def ideal_pair(pair, gm_s):
+    """Ideal tanh pair of the given gm at its own slope factor, flat over the
+    levels, with no output conductance and no offset."""
+    scale = 2 * pair["slope_n"] * UT
+    vd = np.linspace(-0.3, 0.3, 241)
+    itail = gm_s * scale
+    pair.update(gm_s=gm_s, itail_a=itail, gout_s=0.0, offset_v=0.0)
+    pair["transfer"] = {"vd_v": vd.tolist(), "iout_a": (itail * np.tanh(vd / scale)).tolist()}
+    pair["gm_cm"] = {"vcm_v": list(LEVELS), "gm_s": [gm_s] * 3, "iout_a": [0.0] * 3, "itail_a": [itail] * 3}
+
+
+def ideal(cutoff=100.0):
+    """The case with ideal tanh cells, no output conductance, exact
+    one-third attenuators, no core capacitances or delay, a unit follower and
+    a flat gm_cm, the main pair's gm set for Gm = 2 pi cutoff sqrt(C1 C2)
+    with the case's C1 = 2 C2.  The core's own Gm agrees with the cells'."""
+    data = case()
+    capacitors = data["capacitors"]
+    gm = 2 * math.pi * cutoff * math.sqrt(capacitors["c1_f"] * capacitors["c2_f"])
+    ideal_pair(data["unit_pair_50"], 2.7e-7)
+    ideal_pair(data["unit_pair_200"], 2.7e-7)
+    ideal_pair(data["main_ota"], 9 * gm)
+    core = data["transconductor"]
+    core.update(gm_s=gm, gout_s=0.0, cin_f=0.0, cout_f=0.0, delay_s=0.0)
+    core["gm_cm"] = {"vcm_v": [0.2 + 0.05 * index for index in range(33)], "gm_s": [gm] * 33}
+    data["output_buffer"]["gain"] = 1.0
+    data["output_buffer"]["follower"] = follower()
+    return data
+
+
+def split_folder(tmp_path):
+    """A copy of ip/ with the split-finger cells in place of the present ones."""
+    folder = tmp_path / "ip"
+    folder.mkdir()
+    for path in (ROOT / "ip").glob("*.spice"):
+        shutil.copy(path, folder)
+    for path in SPLIT.glob("*.spice"):
+        shutil.copy(path, folder)
+    return folder
