@@ -4,7 +4,7 @@
 
 The model takes its transconductance from the cells alone, Gm = a1 a2 gm_main. Each attenuator ratio comes from its unit pair as a = gm / (3 gm + 2 go), the one-third attenuator of four equal units whose output nodes each carry two units' output conductance go. The cutoff, the noise weights 4, 4/a1² and 1/(a1 a2)², the offsets referred through a1 and a2, the Monte Carlo and the scale of the large-signal core all use this Gm and these ratios. The extracted core gives the model only what the cells cannot predict, which is its node capacitances (cin, cout), its output conductance and its large-signal surface for the surface row of note 51. The core's measured Gm is used for one check only.
 
-That check is the project row cell_gm_error, |Gm cells / Gm core − 1| at most 2 % at every corner (figure model.cell_gm_error_pct). A unit-pair or main-OTA characterisation that goes wrong now moves both the model's cutoff (row model_agreement) and this row. Before, the cutoff used the core's measured Gm, so neither moved. The figures of `signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 -j 2 --out build/model-after` are listed below.
+That check is the project row cell_gm_error, |Gm cells / Gm core − 1| at most 2 % at every corner (figure model.cell_gm_error_pct). A main-OTA gm or a unit-pair output conductance that is characterised wrongly now moves both the model's cutoff (row model_agreement) and this row. Before, the cutoff used the core's measured Gm, so neither moved. The unit pairs' own gm cancels in the ratio, as it does in the circuit. The figures of `signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 -j 2 --out build/model-after` are listed below.
 
 | corner | Gm from the cells (nS) | core Gm (nS) | cell_gm_error_pct | a1 from the unit pair | a1 measured on the core |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The sweep's 100-run Monte Carlo moved as listed below (before, then after). Its 
 
 ## 52.3 Cutoff reads 1 % low
 
-The model's cutoff lies 0.93 % to 0.94 % below the transistor-level filter's at the three corners (0.95 % to 1.03 % with the core's Gm before). The cause is the core's excess phase. The model's Gm is a DC figure, while the extracted core lags by a nearly constant delay from 1 Hz to 1 kHz, from its internal nodes (the attenuator outputs and the main OTA's mirror, whose pole sets the Gm corner near 17 kHz). A delay t of Gm in both cores raises the Butterworth's ω0 and Q by ω0 t / √2 each, so the −3 dB point rises by √2 ω0 t. The product ω0 t hardly moves over the corners, because the core's Gm and its internal poles follow the same bias current, and so the error is steady.
+The model's cutoff lies 0.93 % to 0.94 % below the transistor-level filter's at the three corners (0.95 % to 1.03 % with the core's Gm before). The cause is the core's excess phase. The model's Gm is a DC figure, while the extracted core lags by a nearly constant delay from 1 Hz to 1 kHz, from its internal nodes (the attenuator outputs and the main OTA's mirror), the poles that put the core's Gm corner near 17 kHz. A delay t of Gm in both cores raises the Butterworth's ω0 and Q by ω0 t / √2 each, so the −3 dB point rises by √2 ω0 t. The product ω0 t hardly moves over the corners, because the core's Gm and its internal poles follow the same bias current, and so the error is steady.
 
 The model's transconductor deck prints the phase of Gm at 100 Hz from its input-capacitance run, as the delay core_delay_s, and the model bench prints core_delay_us and delayed_cutoff_error_pct, the agreement with that delay put into both cores. The figures of the run of section 52.1 are listed below. The delay brings the model within 0.17 % to 0.21 % of the transistors.
 
