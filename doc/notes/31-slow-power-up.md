@@ -51,7 +51,7 @@ The ideal sink also pulls the IREF pin far below ground on a slow ramp. With the
 
 ## Fix
 
-No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) starts its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rises to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The inputs, loads and integration method are those of the supply bench, the reference has the compliance term described above, and every node starts at 0 V.
+No setting was found that removes the crawl at every corner without changing the bench's conditions, so the power-up bench (`benches/powerup.sp`) first started its slow ramp with a 100 us step to 0.4 V, the lowest of the levels tried (0.1 V, 0.2 V, 0.4 V) that avoids the crawl at every corner, and then rose to VDD over 10 ms. A second run in the same deck repeats the 100 us ramp of the supply and transient benches. The inputs, loads and integration method are those of the supply bench, the reference has the compliance term described above, and every node starts at 0 V.
 
 The figure settle_mv is the largest deviation of X and OUTF of both sides from the bench's VCM, v(cm), over 14.9 ms to 19.9 ms after the end of each ramp (25 ms to 30 ms and 15 ms to 20 ms), on a 10 us step. Each run also prints an error line where the mean of any of those nodes is more than 0.1 V from VCM, where VDD − PCAS leaves 0.8 V to 1.4 V, or where the IREF pin leaves 0.1 V to VDD − 0.6 V.
 
@@ -67,8 +67,22 @@ The row power_up (figure powerup.settle_mv, at most 10 mV, every corner) gave th
 
 These runs had the ideal reference sink and the schematic transconductor. The sign-off run of `.ci/run`, with the compliance term and the extracted core, gave settle_mv of 2.30 mV, 3.41 mV and 0.93 mV at tt_27c_1v80, ss_0c_1v62 and ff_70c_1v98.
 
-A 10 ms ramp from 0 V is not simulated by any bench. The settling from it was seen only at tt_27c_1v80 and ss_0c_1v62, with the inputs starting at VCM, in a first version of the bench (0.34 mV and 2.6 mV from VCM at 25 ms, 29 s each). At ff_70c_1v98 that version crawled and was stopped.
+## Ramp from 0 V with a node shunt
+
+A conductance from every node to ground gives the unpowered nodes a defined level that Newton's tolerances can resolve. With `.options rshunt=1e14` (100 TOhm, 10 fA at 1 V) the 10 ms ramp from 0 V finishes at tt_27c_1v80 and ss_0c_1v62, in about the time of the stepped ramp. At ff_70c_1v98 it still crawls: the run listed under Runs was stopped after 14 minutes of CPU time, where the stepped ramp takes under 3 minutes. The bench therefore ramps from 0 V at tt and ss and keeps the 0.4 V step only at ff, the one corner at 1.98 V (`base` in the deck), and the shunt stays in the deck.
+
+The shunt moves the figure by under 0.01 mV. The runs below used the bench before and after the change, on the extracted core of that revision, at the three corners.
+
+| corner | stepped ramp, no shunt (slow / fast) | stepped ramp, shunt (slow / fast) | bench as kept (slow / fast) |
+|---|---|---|---|
+| tt_27c_1v80 | 0.620 / 2.303 mV | 0.621 / 2.299 mV | 0.620 (from 0 V) / 2.299 mV |
+| ss_0c_1v62 | 2.241 / 3.415 mV | 2.241 / 3.415 mV | 2.774 (from 0 V) / 3.415 mV |
+| ff_70c_1v98 | 0.925 / 0.925 mV | 0.926 / 0.926 mV | 0.926 / 0.926 mV |
+
+settle_mv, the larger of each pair, moves from 2.303 mV to 2.299 mV at tt and by 0.001 mV at ff, and stays at 3.415 mV at ss, so it keeps its printed digits. The shunt lives in the power-up deck alone, so no other row sees it.
 
 ## Runs
 
 `signoff sim signoff/geode_lowpass.toml powerup --corner CORNER --out build/repairs/pu3_CORNER` for each corner. The cut-down and scratch decks were built in build/repairs/powerup from the kit's corner files and the cells that signoff writes, run with `option acct` and `rusage all` or with a raw file to follow the steps, and stopped by process id once their rate was clear.
+
+The ramp from 0 V and the shunt were run with a scratch configuration that held the filter's cells and the decks below, `signoff sim build/scratch/powerup.toml BENCH --corner CORNER`: the deck of that time (`powerup`), the same with `.options rshunt=1e14` (`powerup_shunt`) and the same with the ramp from 0 V (`powerup_zero`, stopped by process id at ff_70c_1v98 after 14 minutes). The bench as kept was run with `signoff sim signoff/geode_lowpass.toml powerup --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 -j 2`.
