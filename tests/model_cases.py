@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # key names the run), so that every key of a real characterisation is present.
 CASE = ROOT / "tests" / "cases" / "model_parameters.json"
 
-# Copies of ip/unit_pair.spice and ip/main_ota.spice with the input devices
-# drawn as four fingers (W = area/16, main pair 12.5 um, cascodes 5 um), as
-# the drawn core has them.
-SPLIT = ROOT / "tests" / "cases" / "split_fingers"
+# Copies of ip/unit_pair.spice and ip/main_ota.spice as they were before the
+# drawn fingers became instances of their own, with each input device and
+# main cascode as one device of the whole width (W = area/4, 50 um, 20 um).
+SINGLE = ROOT / "tests" / "cases" / "single_devices"
 
 CORE_CELLS = ("unit_pair_50", "unit_pair_200", "main_ota")
 UT         = 0.025865
@@ -72,12 +72,12 @@ def ideal(cutoff=100.0):
     return data
 
 
-def split_folder(tmp_path):
-    """A copy of ip/ with the split-finger cells in place of the present ones."""
+def single_folder(tmp_path):
+    """A copy of ip/ with the single-device cells in place of the present ones."""
     folder = tmp_path / "ip"
     folder.mkdir()
     for path in (ROOT / "ip").glob("*.spice"):
         shutil.copy(path, folder)
-    for path in SPLIT.glob("*.spice"):
+    for path in SINGLE.glob("*.spice"):
         shutil.copy(path, folder)
     return folder

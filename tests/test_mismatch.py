@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 import pytest
-from model_cases import case, ideal, split_folder
+from model_cases import case, ideal, single_folder
 
 from geode import mismatch, model, netlist
 from geode.parameters import load_parameters
@@ -105,7 +105,8 @@ def test_pcas_path_moves_every_core_alike():
 def test_offset_weights_and_signs():
     """Offsets add at the first core's input with weights 1, 3 and 9 for the
     two attenuators and the main pair, ea - eb + ec - ed in an attenuator,
-    opposite on side N; a follower shifts its own output."""
+    opposite on side N, each finger of four carrying a quarter; a follower
+    shifts its own output."""
     params = load_parameters(ideal())
     _, offset, _ = coefficients(params)
     ut = params.thermal_voltage_v
@@ -113,17 +114,18 @@ def test_offset_weights_and_signs():
     load = mismatch.gm_over_id("pfet_01v8", half * 120 / 0.5, mismatch.PFET_SLOPE_N, ut)
     pair = mismatch.gm_over_id("nfet_01v8", half * 4 / 50, params.main_ota.slope_n, ut)
     expected = {
-        "xsidep.xgm1.xmain.xin_p:vt":           -9000.0,
-        "xsidep.xgm1.xmain.xin_n:vt":            9000.0,
-        "xsiden.xgm1.xmain.xin_p:vt":            9000.0,
-        "xsidep.xgm1.xatt1.xunit_a.xin_p:vt":   -1000.0,
-        "xsidep.xgm1.xatt1.xunit_b.xin_p:vt":    1000.0,
-        "xsidep.xgm1.xatt1.xunit_c.xin_p:vt":   -1000.0,
-        "xsidep.xgm1.xatt1.xunit_d.xin_p:vt":    1000.0,
-        "xsidep.xgm1.xatt2.xunit_a.xin_p:vt":   -3000.0,
+        "xsidep.xgm1.xmain.xin_p_0:vt":         -2250.0,
+        "xsidep.xgm1.xmain.xin_p_3:vt":         -2250.0,
+        "xsidep.xgm1.xmain.xin_n_1:vt":          2250.0,
+        "xsiden.xgm1.xmain.xin_p_2:vt":          2250.0,
+        "xsidep.xgm1.xatt1.xunit_a.xin_p_0:vt":  -250.0,
+        "xsidep.xgm1.xatt1.xunit_b.xin_p_1:vt":   250.0,
+        "xsidep.xgm1.xatt1.xunit_c.xin_p_2:vt":  -250.0,
+        "xsidep.xgm1.xatt1.xunit_d.xin_p_3:vt":   250.0,
+        "xsidep.xgm1.xatt2.xunit_a.xin_p_0:vt":  -750.0,
         "xsidep.xgm1.xmain.xload_o0:vt":        -9000.0 / 6 * load / pair,
         "xsidep.xgm1.xmain.xload_d5:vt":         9000.0 / 6 * load / pair,
-        "xsidep.xgm2.xmain.xin_p:vt":            0.0,
+        "xsidep.xgm2.xmain.xin_p_0:vt":             0.0,
         "xbuffer.xfp:vt":                       -1000.0,
         "xbuffer.xfn:vt":                        1000.0,
     }
@@ -135,24 +137,27 @@ def test_offset_weights_and_signs():
 # Split fingers
 # ----------------------------------------------------------------------------
 
-def test_split_fingers_give_the_same_sums(tmp_path):
-    """Four fingers of a quarter width in place of each input device and each
-    main cascode: the draws differ in number, the sums of variances do not."""
+def test_single_devices_give_the_same_sums(tmp_path):
+    """One device of the whole width in place of the four fingers of each
+    input device and each main cascode: the draws differ in number, the sums
+    of variances do not."""
     params = load_parameters(case())
     present = mismatch.sensitivities(params)
-    split = mismatch.sensitivities(params, cells=netlist.filter_cells(split_folder(tmp_path)))
+    single = mismatch.sensitivities(params, cells=netlist.filter_cells(single_folder(tmp_path)))
     # three more draws for each of 2 x 4 x 2 unit inputs and 2 main inputs, four cores
-    assert len(split.names) == len(present.names) + 3 * (2 * 4 * 2 + 2) * 4
-    assert "xsidep.xgm2.xatt2.xunit_d.xin_n_3:vt" in split.names
-    for table in (present, split):
+    # (a drain cascode's threshold moves no figure, so the cascodes carry none)
+    assert len(present.names) == len(single.names) + 3 * (2 * 4 * 2 + 2) * 4
+    assert "xsidep.xgm2.xatt2.xunit_d.xin_n_3:vt" in present.names
+    assert "xsidep.xgm2.xatt2.xunit_d.xin_n:vt" in single.names
+    for table in (present, single):
         assert table.nominal_cutoff_hz == present.nominal_cutoff_hz
     for name in ("cutoff_hz", "offset_mv"):
-        sums = [float(np.sum((getattr(table, name) * table.sigmas) ** 2)) for table in (present, split)]
+        sums = [float(np.sum((getattr(table, name) * table.sigmas) ** 2)) for table in (present, single)]
         assert sums[1] == pytest.approx(sums[0], rel=1e-12)
 
     # the main pair's own share, one side
     main = [sum((value * sigma) ** 2 for item, value, sigma in zip(table.names, table.offset_mv, table.sigmas)
-                if item.startswith("xsidep.xgm1.xmain.xin_")) for table in (present, split)]
+                if item.startswith("xsidep.xgm1.xmain.xin_")) for table in (present, single)]
     assert main[1] == pytest.approx(main[0], rel=1e-12)
     assert main[0] > 0
 

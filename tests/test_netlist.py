@@ -2,8 +2,10 @@
 # test_netlist.py   Known answers for the schematic reader of the mismatch sums
 # ============================================================================
 
+import shutil
+
 import pytest
-from model_cases import split_folder
+from model_cases import ROOT, single_folder
 
 from geode import netlist
 
@@ -18,12 +20,12 @@ def shapes(cells):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell, stem, shape", [
-    ("unit_pair_50",   "xin_p",   ("nfet_01v8", 1, 12.5, 4.0)),
-    ("unit_pair_200",  "xin_n",   ("nfet_01v8", 1, 50.0, 4.0)),
+    ("unit_pair_50",   "xin_p",   ("nfet_01v8", 4, 12.5, 4.0)),
+    ("unit_pair_200",  "xin_n",   ("nfet_01v8", 4, 50.0, 4.0)),
     ("unit_pair_50",   "xload_d", ("pfet_01v8", 6, 0.5, 120.0)),
     ("unit_pair_200",  "xsink",   ("nfet_01v8", 4, 2.0, 80.0)),
-    ("main_ota",       "xin_p",   ("nfet_01v8", 1, 50.0, 4.0)),
-    ("main_ota",       "xcas_n",  ("nfet_01v8", 1, 20.0, 2.0)),
+    ("main_ota",       "xin_p",   ("nfet_01v8", 4, 50.0, 4.0)),
+    ("main_ota",       "xcas_n",  ("nfet_01v8", 4, 20.0, 2.0)),
     ("main_ota",       "xret",    ("nfet_01v8", 4, 2.0, 80.0)),
     ("main_ota",       "xfeed",   ("pfet_01v8", 4, 1.0, 80.0)),
     ("main_ota",       "xbias",   ("nfet_01v8", 2, 1.0, 40.0)),
@@ -54,35 +56,41 @@ def test_cascodes_numbered_from_one_stay_apart():
 
 def test_every_device_is_counted_once():
     cells = netlist.filter_cells()
-    assert sum(group.count for group in cells["unit_pair_50"].values()) == 21
-    assert sum(group.count for group in cells["main_ota"].values()) == 34
+    assert sum(group.count for group in cells["unit_pair_50"].values()) == 27
+    assert sum(group.count for group in cells["main_ota"].values()) == 46
     assert sum(group.count for group in cells["bias_tree"].values()) == 62
     assert sum(group.count for group in cells["output_buffer"].values()) == 7
 
 
 # ----------------------------------------------------------------------------
-# Fingers split
+# Single devices in place of the fingers
 # ----------------------------------------------------------------------------
 
-def test_split_fingers_give_the_same_groups(tmp_path):
-    split = netlist.filter_cells(split_folder(tmp_path))
+def test_single_devices_give_the_same_groups(tmp_path):
+    single = netlist.filter_cells(single_folder(tmp_path))
     present = netlist.filter_cells()
-    assert shapes(split).keys() == shapes(present).keys()
+    assert shapes(single).keys() == shapes(present).keys()
     for key, (kind, count, width, length) in shapes(present).items():
-        assert shapes(split)[key][0] == kind
-        assert shapes(split)[key][2] * shapes(split)[key][3] == pytest.approx(width * length, rel=1e-12), key
-    assert shapes(split)[("unit_pair_50", "xin_p")] == ("nfet_01v8", 4, 12.5, 4.0)
-    assert shapes(split)[("unit_pair_200", "xin_n")] == ("nfet_01v8", 4, 50.0, 4.0)
-    assert shapes(split)[("main_ota", "xcas_p")] == ("nfet_01v8", 4, 20.0, 2.0)
-    assert split["main_ota"]["xin_n"].members == ("xin_n_0", "xin_n_1", "xin_n_2", "xin_n_3")
+        assert shapes(single)[key][0] == kind
+        assert shapes(single)[key][2] * shapes(single)[key][3] == pytest.approx(width * length, rel=1e-12), key
+    assert shapes(single)[("unit_pair_50", "xin_p")] == ("nfet_01v8", 1, 12.5, 4.0)
+    assert shapes(single)[("unit_pair_200", "xin_n")] == ("nfet_01v8", 1, 50.0, 4.0)
+    assert shapes(single)[("main_ota", "xcas_p")] == ("nfet_01v8", 1, 20.0, 2.0)
+    assert present["main_ota"]["xin_n"].members == ("xin_n_0", "xin_n_1", "xin_n_2", "xin_n_3")
 
 
 # ----------------------------------------------------------------------------
 # Garbled schematics
 # ----------------------------------------------------------------------------
 
+def ip_copy(tmp_path):
+    folder = tmp_path / "ip"
+    shutil.copytree(ROOT / "ip", folder)
+    return folder
+
+
 def edited(tmp_path, name, old, new):
-    folder = split_folder(tmp_path)
+    folder = ip_copy(tmp_path)
     path = folder / name
     text = path.read_text()
     assert old in text
@@ -109,7 +117,7 @@ def test_garbled_schematic_fails(tmp_path, name, old, new, message):
 
 
 def test_missing_subcircuit_or_folder_fails(tmp_path):
-    folder = split_folder(tmp_path)
+    folder = ip_copy(tmp_path)
     (folder / "output_buffer.spice").unlink()
     with pytest.raises(ValueError, match="output_buffer"):
         netlist.filter_cells(folder)

@@ -1,19 +1,13 @@
 * ============================================================================
-* unit_pair.spice   Unit pair, input devices as four fingers (test copy)
+* unit_pair.spice   Unit pair, input devices as single devices (test copy)
 * ============================================================================
 
 .subckt unit_pair VDD VSS INP INN OUT NB params: area=50
 
 * input pair
 * L=4 keeps gm/gds near 200, 10 nA at 3.2 nA/sq (area 50) is IC about 0.05
-xin_p_0   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_p_1   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_p_2   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_p_3   DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_n_0   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_n_1   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_n_2   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
-xin_n_3   OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/16} ad={0.018125*area} as={0.018125*area} pd={area/8+0.58} ps={area/8+0.58}
+xin_p     DD    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/4} ad={0.0725*area} as={0.0725*area} pd={area/2+0.58} ps={area/2+0.58}
+xin_n     OUT   INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W={area/4} ad={0.0725*area} as={0.0725*area} pd={area/2+0.58} ps={area/2+0.58}
 
 * tail, 1:1 from NB
 * 40 um2 at 200 nA/sq for about 1.2 % current matching

@@ -1,30 +1,18 @@
 * ============================================================================
-* main_ota.spice   Main OTA, pair and cascodes as four fingers (test copy)
+* main_ota.spice   Main OTA, input pair and cascodes as single devices (test copy)
 * ============================================================================
 
 .subckt main_ota VDD VSS INP INN OUT NB PCAS
 
 * input pair
 * 200 um2 for offset, 10 nA at 0.8 nA/sq is IC about 0.01
-xin_p_0   CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_p_1   CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_p_2   CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_p_3   CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_n_0   CN    INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_n_1   CN    INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_n_2   CN    INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
-xin_n_3   CN    INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12.5 ad=3.625  as=3.625  pd=25.58  ps=25.58
+xin_p     CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=50  ad=14.5  as=14.5  pd=100.58 ps=100.58
+xin_n     CN    INN   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=50  ad=14.5  as=14.5  pd=100.58 ps=100.58
 
 * drain cascodes
 * 1 nA/sq against 200 nA/sq in the bias diode, which holds the pair at about 0.15 V of VDS
-xcas_p_0  DD    CB    CP    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_p_1  DD    CB    CP    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_p_2  DD    CB    CP    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_p_3  DD    CB    CP    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_n_0  OUT   CB    CN    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_n_1  OUT   CB    CN    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_n_2  OUT   CB    CN    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xcas_n_3  OUT   CB    CN    VSS  sky130_fd_pr__nfet_01v8 L=2   W=5    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xcas_p    DD    CB    CP    VSS  sky130_fd_pr__nfet_01v8 L=2   W=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcas_n    OUT   CB    CN    VSS  sky130_fd_pr__nfet_01v8 L=2   W=20  ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * cascode bias diode on the common source
 xbias_0   CB    CB    BD1   VSS  sky130_fd_pr__nfet_01v8 L=20  W=1   ad=0.29  as=0.29  pd=2.58   ps=2.58
