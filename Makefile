@@ -84,6 +84,23 @@ headroom:
 	$(SIGNOFF) sim $(MAIN) headroom --corner ss_0c_1v62
 	$(SIGNOFF) sim $(MAIN) headroom --corner ff_70c_1v98 --at vdd=1.62
 
+# Every recorded run starts from an empty folder and leaves run.txt in it:
+# the commit, the files that the run simulates with the count of local
+# changes among them, each command once it has ended, and a last line
+# "complete".  `signoff sim` empties its own --out folder, so each command
+# writes below the record.  The datasheet reads no run without that line.
+
+RECORDED := ip benches layout crossings signoff/geode_lowpass.toml \
+            signoff/geode_lowpass.limits.toml geode/post.py geode/measure.py
+
+record_start = rm -rf $(1) && mkdir -p $(1) && \
+    { echo "commit $$(git rev-parse --short=7 HEAD)"; \
+      echo "folder $(1)"; \
+      echo "inputs $(RECORDED)"; \
+      echo "changed $$(git status --porcelain -- $(RECORDED) | wc -l)"; } > $(1)/run.txt
+record_sim   = $(SIGNOFF) sim $(2) && echo "run signoff sim $(2)" >> $(1)/run.txt
+record_end   = echo "complete" >> $(1)/run.txt
+
 # The cap_array deck has no supply, and signoff sim refuses a deck that never
 # reads {vdd} over corners of two supplies, so it runs one crossing at a time.
 
@@ -95,25 +112,35 @@ space     := $(empty) $(empty)
 
 .PHONY: crossings mismatch model-sweep datasheet thd-amplitude
 
-crossings:
-	$(SIGNOFF) sim crossings/crossings.toml $(BLOCKS) ac ac_tenth \
-	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 --out build/crossings/blocks
+crossings: layout
+	$(call record_start,build/crossings)
+	$(call record_sim,build/crossings,crossings/crossings.toml $(BLOCKS) ac ac_tenth \
+	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 --out build/crossings/blocks)
 	@for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim crossings/crossings.toml cap_array --corner $$corner \
-	        -j 2 --out build/crossings/cap_array/$$corner || exit 1; \
+	    $(call record_sim,build/crossings,crossings/crossings.toml cap_array --corner $$corner \
+	        -j 2 --out build/crossings/cap_array/$$corner) || exit 1; \
 	done
+	$(call record_end,build/crossings)
 
-mismatch:
-	$(SIGNOFF) sim crossings/mismatch.toml ac --corner $(TYPICAL) \
-	    --samples 30 -j 2 --out build/crossings/cutoff_tt
-	$(SIGNOFF) sim crossings/mismatch.toml ac_tenth --corner $(TYPICAL) \
-	    --samples 30 -j 2 --out build/crossings/cutoff_tenth_tt
-	$(SIGNOFF) sim crossings/mismatch.toml offset --corner $(TYPICAL) \
-	    --samples 30 -j 2 --out build/crossings/offset_tt
-	$(SIGNOFF) sim crossings/mismatch.toml offset --corner ss_0c_1v62 \
-	    --samples 30 -j 2 --out build/crossings/offset_ss
-	$(SIGNOFF) sim crossings/mismatch.toml offset --corner ff_70c_1v98 \
-	    --samples 30 -j 2 --out build/crossings/offset_ff
+# A shorter trial of either run can be made with, for example,
+# `make mismatch MISMATCH_SAMPLES=3` or `make crossings CROSSINGS=tt_0c_1v98_nom`.
+# Its record names what it ran, and the datasheet takes it only as a draft.
+
+MISMATCH_SAMPLES := 30
+
+mismatch: layout
+	$(call record_start,build/mismatch)
+	$(call record_sim,build/mismatch,crossings/mismatch.toml ac --corner $(TYPICAL) \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/cutoff_tt)
+	$(call record_sim,build/mismatch,crossings/mismatch.toml ac_tenth --corner $(TYPICAL) \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/cutoff_tenth_tt)
+	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner $(TYPICAL) \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_tt)
+	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner ss_0c_1v62 \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss)
+	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner ff_70c_1v98 \
+	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ff)
+	$(call record_end,build/mismatch)
 
 # The model's parameters come from its own block runs at each corner, so the
 # sweep reads the parameter sets that those runs wrote.
@@ -130,23 +157,32 @@ model-sweep: build
 
 # The transistor-level THD against amplitude, the check of the model's sweep.
 # The thd row holds at 0.4 V only, so its misses at larger amplitudes are
-# expected.  The target fails instead when a run printed no figure.
+# expected and the exit status of signoff sim is not taken.  The target fails
+# instead when a run printed no figure.
 
 THD_AMPLITUDES := 0.4,0.6,0.8,1.0,1.1,1.2
+THD_RUN        := $(MAIN) thd --corner $(MODEL_CORNERS) --at amplitude=$(THD_AMPLITUDES) \
+                  -j 2 --out build/thd-amplitude/thd
+THD_POINTS     := $(words $(foreach corner,$(subst $(comma),$(space),$(MODEL_CORNERS)), \
+                      $(subst $(comma),$(space),$(THD_AMPLITUDES))))
 
 thd-amplitude: build
-	rm -rf build/thd-amplitude
-	$(SIGNOFF) sim $(MAIN) thd --corner $(MODEL_CORNERS) --at amplitude=$(THD_AMPLITUDES) \
-	    -j 2 --out build/thd-amplitude | tee build/thd-amplitude.log
-	@test "$$(grep -c 'thd_pct=' build/thd-amplitude.log)" -eq 18 || \
+	$(call record_start,build/thd-amplitude)
+	$(SIGNOFF) sim $(THD_RUN) | tee build/thd-amplitude/log.txt
+	@test "$$(grep -c 'thd_pct=' build/thd-amplitude/log.txt)" -eq $(THD_POINTS) || \
 	    { echo "thd-amplitude: a run printed no THD"; exit 1; }
+	echo "run signoff sim $(THD_RUN)" >> build/thd-amplitude/run.txt
+	$(call record_end,build/thd-amplitude)
 
 # The datasheet is generated from the last whole `signoff run` of the filter
-# and the core, and from the model sweep.
+# and the core, the model sweep and the three recorded runs above.  It runs
+# none of them, and stops with the name of the first one that is missing.
 
 datasheet: layout
 	$(PYTHON) -m geode.datasheet --signoff build/signoff/geode_lowpass \
-	    --model build/model-sweep --out doc/datasheet.rst
+	    --core build/signoff/transconductor --model build/model-sweep \
+	    --mismatch build/mismatch --crossings build/crossings \
+	    --thd-amplitude build/thd-amplitude --out doc/datasheet.rst
 
 clean:
 	rm -rf build
