@@ -7,9 +7,14 @@ Geode-lowpass design review findings
 
 The architecture was reviewed before design by reviewers who had no part in
 it and worked concrete cases through it at the worst corner, with no
-simulation. Each finding below was fixed in the plan before the first cut was
-drawn up. The last column names the bench, row or test of this project that
-covers it, and whether that cover runs in CI.
+simulation. Findings DR1 to DR9 came from that review and were fixed in the
+plan before the first cut was drawn up. DR10 was found while the first cut
+was brought up, and DR11 and DR12 in the review of the first cut, which ran
+it from a clean clone and at the crossings of the ranges. DR13 to DR19 were
+found in the review of the drawn core, the model and the datasheet, which
+worked from the GDS, the extracted netlist and the run folders of a
+clean-clone CI run. The last column names the bench, row or test of this
+project that covers each finding, and whether that cover runs in CI.
 
 2. Findings
 ===========
@@ -42,7 +47,9 @@ The findings, their severity and their fixes are listed in the table below.
      - high
      - Drain cascodes on the main pair, gates following its source node.
        Transconductor DC gain budget at least 60.
-     - Block bench ``transconductor`` (DC gain). Rows ``passband_gain`` and
+     - Project row ``dc_gain`` of the drawn core's configuration
+       (``transconductor.tc_dc_gain`` at least 60 at every corner, on the
+       extracted core) in CI. Rows ``passband_gain`` and
        ``function_typical`` in CI.
    * - DR3
      - ff, 70 °C, 1.98 V at one tenth of IREF. The low MIM corner raises f0 by
@@ -53,8 +60,9 @@ The findings, their severity and their fixes are listed in the table below.
        tree's ratio.
      - Rows ``cutoff`` (on the extracted core) and ``cutoff_tenth`` at every
        corner in CI. The filter's ac benches at the eight crossings of the
-       ranges (``make crossings``, recorded in the crossings note, outside
-       CI) gave 86.5 Hz to 112.0 Hz and 8.44 Hz to 11.19 Hz.
+       ranges (``make crossings``, outside CI), whose recorded run the
+       datasheet reads. Its first run, on the schematic core, gave 86.5 Hz
+       to 112.0 Hz and 8.44 Hz to 11.19 Hz (crossings note).
    * - DR4
      - Offset with loads sized for headroom (gm_load/gm_in of 0.6 to 0.75)
        gives 14.5 mV to 17 mV of differential sigma against the 15 mV limit.
@@ -62,10 +70,9 @@ The findings, their severity and their fixes are listed in the table below.
      - Loads as stacks of narrow long devices (ratio at most 0.3), input
        areas of 50 um² and 200 um².
      - Row ``offset`` over 30 fixed seeds in CI. The spread at ss and ff
-       (``make mismatch``, recorded in the mismatch note, outside CI, on the
-       schematic core with the previous output buffer) is 8.15 mV and
-       8.41 mV. The model's 100-run Monte Carlo is not built yet
-       and stands in the pending list.
+       (``make mismatch``, outside CI), whose recorded run the datasheet
+       reads. The model's 100-run Monte Carlo of the cutoff and the offset
+       at the three corners (``make model-sweep``, outside CI).
    * - DR5
      - The integrator loop broken only at the second transconductor's input
        keeps the biquad loop closed, so the gain crosses 0 dB twice and the
@@ -96,8 +103,10 @@ The findings, their severity and their fixes are listed in the table below.
      - The dynamic range stretch row needs at most 178 µVrms at 0.4 V peak.
      - low
      - Larger main and second-attenuator input areas cut flicker noise.
-     - Row ``noise`` in CI. The model's ``dynamic_range`` stretch row is not
-       built yet and stands in the pending list.
+     - Row ``noise`` in CI. The stretch row ``dynamic_range`` of the model
+       bench at every corner in CI. Where the model reaches no 1 % THD
+       within the amplitude range, the datasheet gives that row as a
+       bound.
    * - DR9
      - One feedback-position pair with its inputs swapped does not latch the
        attenuator. Its ratio becomes about 1, so the cutoff moves up about
@@ -157,6 +166,92 @@ The findings, their severity and their fixes are listed in the table below.
        0.4 V and the 100 us ramp from 0 V, X and OUTF within 10 mV of VCM
        15 ms after each ramp) at every corner in CI. A 10 ms ramp from 0 V is
        not simulated by any bench.
+   * - DR13
+     - A fresh clone with an empty HOME. ``make sim``, the first command of
+       the README, stops because build/gds/transconductor.gds does not
+       exist, since the filter simulates the extracted core. CI built
+       everything first and so never met it.
+     - high
+     - Every make target that simulates depends on the build of what it
+       simulates. Found in the review of the drawn core and the model.
+     - ``.ci/run`` runs ``make sim`` and then ``make test`` on its clean
+       clone, in CI.
+   * - DR14
+     - Each damping capacitor carried a whole met4 plate. Magic puts capm on
+       a plane of its own and extracts about 40 fF from that plate to the
+       met3 bottom plate on each of the nine diode-side nodes (361 fF of the
+       1,907 fF quoted), which lowers the core's Gm corner from 17.7 kHz to
+       17.1 kHz.
+     - medium
+     - met4 only as straps over the via3 columns, and the wiring figure
+       restated. Found in the review of the drawn core and the model.
+     - The extraction of the drawn core in its sign-off configuration, with
+       its figure ``transconductor.wiring_fF``, in CI. The core layout note.
+   * - DR15
+     - The schematics held single devices of W = 12.5 um, 50 um and 20 um,
+       while the layout draws four fingers of a quarter width each. The
+       binned models then give a DC gain of 584 on the schematic and 545
+       extracted, and the model characterised devices that are not drawn.
+     - medium
+     - Each drawn finger is an instance of its own in the schematic, never
+       a copy made with m, whose copies share one mismatch draw. Found in
+       the review of the drawn core and the model.
+     - LVS of the drawn core, and the transconductor block bench on the
+       schematic and on the extracted netlist, as rows in CI.
+   * - DR16
+     - LVS cannot see placement. An attenuator drawn a, b, c, d or an input
+       quad with its ABBA order broken passes every check.
+     - medium
+     - A test measures the placement from the built GDS. Found in the
+       review of the drawn core and the model.
+     - ``tests/test_placement.py`` in CI measures the centroids, the a, c,
+       d, b order and the dummies from the built GDS, and fails on a copy
+       with the order broken.
+   * - DR17
+     - A model parameter set without its large-signal keys fell back
+       silently to a plain core and a linear buffer, so the 1 % THD
+       amplitude at ss read 1.100 V instead of 0.835 V. The bench dropped
+       the flag that says whether 1 % was reached, so ff printed 1.2 V as if
+       it had been measured.
+     - high
+     - The keys are required, the reached flag is printed, and the bench's
+       core-surface error is bounded at 3 % over the reach of the 1 %
+       amplitude. Found in the review of the drawn core and the model.
+     - The model's tests, in which a parameter set with a key missing
+       fails, and the project row ``core_surface_error``
+       (``model.core_surface_error_pct`` at most 3 %) at every corner in
+       CI.
+   * - DR18
+     - The model's cutoff used the measured Gm of the extracted core, so a
+       broken characterisation of the unit pair or the main OTA moved
+       nothing that gates. An agreement computed against the model itself
+       still passed all 118 tests.
+     - medium
+     - The cutoff is computed from the Gm that the cells predict, and the
+       ratio of that Gm to the core's measured one is bounded. Found in the
+       review of the drawn core and the model.
+     - The project row on the cell-to-core Gm ratio (within 2 %) at every
+       corner in CI, and a test of the model bench's figures against a
+       reference of known ratio.
+   * - DR19
+     - The datasheet generator held the mismatch and crossing figures as
+       typed-in constants from netlists two revisions old, and printed an
+       offset sigma of 8.31 mV beside the sign-off's 7.06 mV with no word on
+       why. DR4 and DR8 of this table still called built parts pending.
+     - medium
+     - ``make mismatch``, ``make crossings`` and ``make thd-amplitude``
+       leave their figures with a record of the commit and the commands in
+       build/, and the generator reads them and stops on a missing,
+       unfinished, garbled or stale run. The first two simulate the
+       extracted core, so the typical offset of the mismatch run draws the
+       same samples on the same netlists as the sign-off's offset row and
+       must agree with it. The transistor THD points stand beside the
+       model's curve, and a figure that the model did not reach is given as
+       a bound. This table was corrected. Found in the review of the
+       drawn core and the model.
+     - The datasheet's pytest cases in CI, with shortened runs of the three
+       targets as fixtures. The recorded runs of ``make mismatch``,
+       ``make crossings`` and ``make thd-amplitude``, outside CI.
 
 3. Remarks on the plan
 ======================

@@ -49,11 +49,13 @@ LABELS = {
     "output_steps":         "output steps on an ECG-like record",
     "power_up":             "settling after power-up",
     "transconductance":     "transconductor Gm, drawn core alone",
+    "dc_gain":              "transconductor DC gain, drawn core alone",
 }
 
 PINS = {
-    "VDD":  ("supply", "positive supply"),
-    "VSS":  ("ground", "substrate and MIM bottom plates"),
+    "VDD":  ("supply", "positive supply, and the bottom plate of the 36 damping capacitors"
+                       " (0.8 pF each, one for each unit pair and main OTA)"),
+    "VSS":  ("ground", "substrate, and the bottom plates of the filter capacitors C1 and C2"),
     "INP":  ("input",  "positive input, 0.4 V peak differential at full scale, at VCM"),
     "INN":  ("input",  "negative input, 0.4 V peak differential at full scale, at VCM"),
     "OUTP": ("output", "positive buffered output"),
@@ -66,15 +68,30 @@ SUMMARY_NUMBERS = ("cutoff_hz", "gain_1hz_db", "noise_uvrms", "thd_pct_0v4", "am
                    "dynamic_range_db", "mc_cutoff_mean_hz", "mc_cutoff_sigma_hz", "mc_offset_sigma_mv",
                    "analytic_cutoff_sigma_hz", "analytic_offset_sigma_mv", "gm_ns")
 
-# Mismatch and crossing runs made outside the sign-off run, on the schematic
-# core.  They are quoted only with the make target that made them.
-MISMATCH_TARGET = "make mismatch"
-MISMATCH_CUTOFF_MEAN_HZ  = {"tt_27c_1v80": "97.90"}
-MISMATCH_CUTOFF_SIGMA_HZ = {"tt_27c_1v80": "1.81"}
-MISMATCH_OFFSET_SIGMA_MV = {"tt_27c_1v80": "8.31", "ss_0c_1v62": "8.15", "ff_70c_1v98": "8.41"}
+# Make targets of the recorded runs outside CI
+MISMATCH_TARGET  = "make mismatch"
 CROSSINGS_TARGET = "make crossings"
-CROSSINGS_CUTOFF_HZ       = ("86.46", "112.03")
-CROSSINGS_CUTOFF_TENTH_HZ = ("8.441", "11.19")
+THD_TARGET       = "make thd-amplitude"
+RECORD_FILE      = "run.txt"
+
+FIGURE_LABELS = {
+    "ac.cutoff_hz":              "cutoff",
+    "ac_tenth.cutoff_hz":        "cutoff at one tenth of IREF",
+    "offset.offset_mv":          "offset",
+    "transconductor.tc_gm_ns":   "transconductor Gm",
+    "transconductor.tc_dc_gain": "transconductor DC gain",
+}
+MISMATCH_FIGURES  = ("ac.cutoff_hz", "ac_tenth.cutoff_hz", "offset.offset_mv")
+CROSSING_FIGURES  = ("ac.cutoff_hz", "ac_tenth.cutoff_hz")
+THD_FIGURE        = "thd.thd_pct"
+
+# Two sigmas of the same samples on the same netlists differ only by the
+# rounding of the printed samples.
+SAME_SIGMA_TOLERANCE = 1e-3
+
+# The sign-off's dynamic range and the sweep's come from the same model, so
+# they must agree before the sweep's flag can mark the former as a bound.
+SAME_RANGE_TOLERANCE_DB = 0.05
 
 # Each capacitor unit takes its plate, the met3 enclosure of capm (capm.3)
 # on both sides and the spacing of separate met3 bottom plates (capm.2b).
@@ -276,8 +293,8 @@ class Run:
     stale: list
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+def git(*arguments, root=ROOT):
+    result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
     if result.returncode != 0:
         raise InputError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
     return result.stdout
@@ -416,7 +433,12 @@ def join_rows(config, table, values, draft=False):
             row.label += f", {statistic}"
         for corner in dict.fromkeys(value.corner for value in listed):
             row.by_corner[corner] = worst([value.value for value in listed if value.corner == corner], minimum, maximum)
-        if listed:
+        if listed and minimum is None and maximum is None:
+            # a row without a bound has no worst, so the table's figure need only be one of the values
+            row.worst = line.worst
+            if not any(math.isclose(value.value, line.worst, rel_tol=1e-4, abs_tol=1e-12) for value in listed):
+                raise InputError(f"row {name}: table.md gives {line.worst:g}, which is no value of values.csv")
+        elif listed:
             row.worst = worst([value.value for value in listed], minimum, maximum)
             if not math.isclose(row.worst, line.worst, rel_tol=1e-4, abs_tol=1e-12):
                 raise InputError(f"row {name}: the worst of values.csv is {row.worst:g}, table.md gives {line.worst:g}")
@@ -550,6 +572,278 @@ def read_sweep(folder):
         monte_carlo[corner] = (cutoff, offset)
         summary[corner] = read_summary(folder / corner / "summary.json")
     return Sweep(command.read_text().strip(), thd, monte_carlo, summary)
+
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Command:
+    text: str
+    config: Path
+    benches: list
+    corners: list
+    samples: int
+    at: dict
+    out: Path
+
+
+OPTIONS = ("--corner", "--samples", "--at", "-j", "--out")
+
+
+def parse_command(text, where):
+    """The parts of a `signoff sim` command line that the readers need."""
+    words = text.split()
+    if words[:2] != ["signoff", "sim"] or len(words) < 4:
+        raise InputError(f"{where}: {text!r} is not a signoff sim command")
+    benches, options, rest = [], {}, words[3:]
+    while rest and not rest[0].startswith("-"):
+        benches.append(rest.pop(0))
+    while rest:
+        option = rest.pop(0)
+        if option not in OPTIONS or option in options or not rest:
+            raise InputError(f"{where}: cannot read {option!r} in {text!r}")
+        options[option] = rest.pop(0)
+    if not benches or "--corner" not in options or "--out" not in options:
+        raise InputError(f"{where}: {text!r} needs its benches, --corner and --out")
+    samples = options.get("--samples", "0")
+    if not samples.isdigit():
+        raise InputError(f"{where}: --samples {samples!r} is not a count")
+    at = {}
+    if "--at" in options:
+        name, _, settings = options["--at"].partition("=")
+        if not name or not settings or "" in settings.split(","):
+            raise InputError(f"{where}: --at {options['--at']!r} is not NAME=V1,V2")
+        at = {name: settings.split(",")}
+    return Command(text, Path(words[2]), benches, options["--corner"].split(","), int(samples), at,
+                   Path(options["--out"]))
+
+
+@dataclasses.dataclass
+class Record:
+    key: str
+    target: str
+    folder: Path
+    commit: str
+    inputs: list
+    changed: int
+    commands: list
+    stale: list = dataclasses.field(default_factory=list)
+
+
+def read_record(folder, key, target):
+    """The run.txt that a recorded make target leaves, refused unless complete."""
+    folder = Path(folder)
+    path = folder / RECORD_FILE
+    if not path.is_file():
+        raise InputError(f"{path} is missing (made by `{target}`)")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[-1] != "complete":
+        raise InputError(f"{path} does not end with 'complete', so `{target}` stopped part-way")
+    fields, commands = {}, []
+    for count, line in enumerate(lines[:-1], start=1):
+        word, _, rest = line.partition(" ")
+        if word == "run":
+            commands.append(parse_command(rest.strip(), f"{path}:{count}"))
+        elif word in ("commit", "folder", "inputs", "changed") and word not in fields and rest.strip():
+            fields[word] = rest.strip()
+        else:
+            raise InputError(f"{path}:{count}: cannot read {line!r}")
+    if missing := [word for word in ("commit", "folder", "inputs", "changed") if word not in fields]:
+        raise InputError(f"{path}: no {', '.join(missing)} line")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", fields["commit"]):
+        raise InputError(f"{path}: {fields['commit']!r} is not a commit")
+    if not fields["changed"].isdigit():
+        raise InputError(f"{path}: changed {fields['changed']!r} is not a count")
+    if not commands:
+        raise InputError(f"{path} names no run")
+    # the outputs are found below the record wherever it now lies
+    written = Path(fields["folder"])
+    for command in commands:
+        if not command.out.is_relative_to(written) or command.out == written:
+            raise InputError(f"{path}: --out {command.out} lies outside the run's folder {written}")
+        command.out = folder / command.out.relative_to(written)
+    return Record(key, target, folder, fields["commit"], fields["inputs"].split(), int(fields["changed"]), commands)
+
+
+def stale_inputs(record, root=ROOT):
+    """Why the inputs that a recorded run simulated may differ from the tree, if they do."""
+    reasons = []
+    if record.changed:
+        reasons.append(f"{record.changed} of its input files had local changes when it ran")
+    differing = git("diff", "--name-only", record.commit, "--", *record.inputs, root=root).split()
+    if differing:
+        shown = ", ".join(differing[:5]) + ", ..." * (len(differing) > 5)
+        reasons.append(f"{len(differing)} of its input files differ from commit {record.commit} ({shown})")
+    return reasons
+
+
+def place(text, where):
+    """Corner, sample number and --at setting of a values.csv place."""
+    match = re.fullmatch(r"(\w+)(?: sample (\d+))?(?: (\w+)=(\S+))?", text)
+    if not match:
+        raise InputError(f"{where}: cannot read the place {text!r}")
+    corner, sample, name, setting = match.groups()
+    return corner, int(sample) if sample else 0, {name: setting} if name else {}
+
+
+def setting_key(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+@dataclasses.dataclass
+class Figures:
+    """The values of one row of a recorded run, {(corner, sample, setting): value}."""
+    name: str
+    figure: str
+    unit: str
+    source: str
+    values: dict
+
+
+def recorded_figures(command):
+    """{figure: Figures} of the rows on the command's benches, every place checked against the command."""
+    config = read_config(command.config)
+    if not any(row.get("figure", "").partition(".")[0] in command.benches for row in config.rows):
+        return {}
+    spec = command.out / "spec"
+    where = spec / "values.csv"
+    values = read_values(where)
+    join_rows(config, read_table(spec / "table.md"), values, draft=True)
+    settings = {name: [setting_key(text) for text in texts] for name, texts in command.at.items()}
+    wanted = len(command.corners) * max(command.samples, 1) * math.prod(len(texts) for texts in settings.values())
+    found = {}
+    for row in config.rows:
+        bench = row.get("figure", "").partition(".")[0]
+        if bench not in command.benches:
+            continue
+        if row["name"] not in values:
+            raise InputError(f"{where} holds no value of row {row['name']} ({row['figure']})")
+        by_place = {}
+        for value in values[row["name"]]:
+            corner, sample, setting = place(value.where, f"{where} row {row['name']}")
+            setting = {name: setting_key(text) for name, text in setting.items()}
+            fits = corner in command.corners and set(setting) == set(settings) \
+                and all(setting[name] in settings[name] for name in setting) \
+                and (1 <= sample <= command.samples if command.samples else sample == 0)
+            if not fits:
+                raise InputError(f"{where}: {value.where!r} is no place of `{command.text}`")
+            key = (corner, sample, tuple(sorted(setting.items())))
+            if key in by_place:
+                raise InputError(f"{where}: row {row['name']} lists {value.where!r} twice")
+            by_place[key] = value.value
+        if len(by_place) != wanted:
+            raise InputError(f"{where}: row {row['name']} has {len(by_place)} of the {wanted} values"
+                             f" that `{command.text}` makes")
+        found[row["figure"]] = Figures(row["name"], row["figure"], row.get("unit", ""),
+                                       bench_source(command.out, bench, config), by_place)
+    return found
+
+
+def record_figures(record):
+    """{figure: [Figures]} over every command of a record, one entry for each command that gives it."""
+    found = {}
+    for command in record.commands:
+        for figure, figures in recorded_figures(command).items():
+            found.setdefault(figure, []).append(figures)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Mismatch, crossings and transistor THD
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Spread:
+    figure: str
+    corner: str
+    unit: str
+    source: str
+    values: np.ndarray
+
+    @property
+    def mean(self):
+        return float(np.mean(self.values))
+
+    @property
+    def sigma(self):
+        return float(np.std(self.values, ddof=1))
+
+
+def read_mismatch(folder):
+    """Spreads of the cutoff, the tenth cutoff and the offset over the samples of `make mismatch`."""
+    record = read_record(folder, "D", MISMATCH_TARGET)
+    for command in record.commands:
+        if command.samples < 2 or command.at:
+            raise InputError(f"{folder / RECORD_FILE}: `{command.text}` draws no mismatch samples")
+    spreads = {}
+    for figure, runs in record_figures(record).items():
+        for figures in runs:
+            for corner in dict.fromkeys(key[0] for key in figures.values):
+                if (figure, corner) in spreads:
+                    raise InputError(f"{folder / RECORD_FILE}: {figure} at {corner} is run twice")
+                values = np.array([value for key, value in sorted(figures.values.items()) if key[0] == corner])
+                spreads[figure, corner] = Spread(figure, corner, figures.unit, figures.source, values)
+    for figure in MISMATCH_FIGURES:
+        if not any(key[0] == figure for key in spreads):
+            raise InputError(f"{folder} holds no spread of {figure}; rerun `{MISMATCH_TARGET}`")
+    return record, spreads
+
+
+def one_command(record, found, figure):
+    runs = found.get(figure)
+    if not runs:
+        raise InputError(f"{record.folder} holds no {figure}; rerun `{record.target}`")
+    if len(runs) > 1:
+        raise InputError(f"{record.folder / RECORD_FILE}: {figure} comes from {len(runs)} commands")
+    return runs[0]
+
+
+@dataclasses.dataclass
+class Crossing:
+    figure: str
+    unit: str
+    source: str
+    by_corner: dict
+
+
+def read_crossings(folder):
+    """{figure: Crossing} of every recorded row of `make crossings`, one value per crossing."""
+    record = read_record(folder, "E", CROSSINGS_TARGET)
+    for command in record.commands:
+        if command.samples or command.at:
+            raise InputError(f"{folder / RECORD_FILE}: `{command.text}` is not a run at the crossings alone")
+    found = record_figures(record)
+    for figure in CROSSING_FIGURES:
+        one_command(record, found, figure)
+    crossings = {}
+    for figure in found:
+        figures = one_command(record, found, figure)
+        crossings[figure] = Crossing(figure, figures.unit, figures.source,
+                                     {corner: value for (corner, _, _), value in figures.values.items()})
+    return record, crossings
+
+
+def read_thd_points(folder):
+    """{corner: (amplitudes, THD)} of the transistor-level thd runs of `make thd-amplitude`, and their source."""
+    record = read_record(folder, "F", THD_TARGET)
+    figures = one_command(record, record_figures(record), THD_FIGURE)
+    command = next(command for command in record.commands if "thd" in command.benches)
+    if list(command.at) != ["amplitude"] or command.samples:
+        raise InputError(f"{folder / RECORD_FILE}: `{command.text}` is not a sweep of the amplitude alone")
+    points = {}
+    for corner in command.corners:
+        pairs = sorted((dict(setting)["amplitude"], value)
+                       for (place_corner, _, setting), value in figures.values.items() if place_corner == corner)
+        amplitude, distortion = (np.array(column) for column in zip(*pairs))
+        if amplitude[0] <= 0 or np.any(distortion < 0):
+            raise InputError(f"{command.out}: amplitudes must be above zero and THD must not be negative")
+        points[corner] = (amplitude, distortion)
+    return record, points, figures.source
 
 
 # ----------------------------------------------------------------------------
@@ -814,7 +1108,110 @@ def conditions(config, nominal, tenth):
         nominal, which is the 10 Hz setting.""")
 
 
-def electrical(rows, runs, config, commit, date, changed, corners):
+@dataclasses.dataclass
+class Recorded:
+    mismatch: Record
+    spreads: dict
+    crossing_run: Record
+    crossings: dict
+    thd_run: Record
+    thd_points: dict
+    thd_source: str
+
+    @property
+    def records(self):
+        return [self.mismatch, self.crossing_run, self.thd_run]
+
+
+def read_recorded(mismatch, crossings, thd):
+    record, spreads = read_mismatch(mismatch)
+    crossing_run, by_figure = read_crossings(crossings)
+    thd_run, points, source = read_thd_points(thd)
+    return Recorded(record, spreads, crossing_run, by_figure, thd_run, points, source)
+
+
+def check_recorded(recorded, config, draft):
+    """Refuse recorded runs shorter than the sign-off's own, unless a draft is asked for."""
+    offset = next((row for row in config.rows if row.get("figure") == "offset.offset_mv"), None)
+    samples = offset.get("samples") if offset else None
+    counts = {len(spread.values) for spread in recorded.spreads.values()}
+    crossings = {corner for crossing in recorded.crossings.values() for corner in crossing.by_corner}
+    configs = {command.config for command in recorded.crossing_run.commands}
+    every_crossing = {corner["name"] for path in configs for corner in read_config(path).corners}
+    if draft:
+        return
+    if samples and counts != {samples}:
+        raise InputError(f"run D (`{MISMATCH_TARGET}`) drew {', '.join(map(str, sorted(counts)))} samples,"
+                         f" the sign-off's offset row {samples}")
+    if crossings != every_crossing:
+        raise InputError(f"run E (`{CROSSINGS_TARGET}`) covers {len(crossings)} of the"
+                         f" {len(every_crossing)} crossings of {', '.join(map(str, sorted(configs)))}")
+    if missing := [corner for corner in CORNERS if corner not in recorded.thd_points]:
+        raise InputError(f"run F (`{THD_TARGET}`) has no run at {', '.join(missing)}")
+
+
+def offset_agreement(row, recorded):
+    """A sentence on the sign-off's offset sigma beside that of run D at the typical corner."""
+    corner = CORNERS[0]
+    spread = recorded.spreads.get(("offset.offset_mv", corner))
+    if row is None or spread is None or corner not in row.by_corner:
+        return ""
+    ours = row.by_corner[corner]
+    counts = re.findall(r"of (\d+) samples", row.label)
+    if recorded.mismatch.stale:
+        reason = f"other revisions of the netlists (run D ran at commit {recorded.mismatch.commit})"
+    elif row.source != spread.source:
+        reason = f"other netlists ({row.source} in run A, {spread.source} in run D)"
+    elif counts != [str(len(spread.values))]:
+        reason = f"another count of samples ({', '.join(counts) or 'unknown'} in run A, {len(spread.values)} in run D)"
+    else:
+        if not math.isclose(ours, spread.sigma, rel_tol=SAME_SIGMA_TOLERANCE):
+            raise InputError(f"the offset sigma at {corner} is {show(ours)} mV in run A and"
+                             f" {show(spread.sigma)} mV in run D, which simulate the same samples of the same"
+                             f" netlists; rerun `{MISMATCH_TARGET}`")
+        return f"""
+            At {corner} run D draws the same {len(spread.values)} samples of the same netlists as the
+            offset row of run A, and the two sigmas agree."""
+    return f"The offset sigmas of runs A and D at {corner} come from {reason}, so they need not agree."
+
+
+def range_bounds(rows, sweep):
+    """{(row name, corner): True} for the sign-off's dynamic range where the sweep reached no 1 % THD."""
+    bounds = {}
+    for row in rows:
+        if row.name != "dynamic_range":
+            continue
+        for corner, value in row.by_corner.items():
+            summary = sweep.summary.get(corner)
+            if summary is None or summary["amplitude_1pct_reached"]:
+                continue
+            if abs(value - summary["dynamic_range_db"]) > SAME_RANGE_TOLERANCE_DB:
+                raise InputError(f"the dynamic range at {corner} is {show(value)} dB in run A and"
+                                 f" {show(summary['dynamic_range_db'])} dB in the model sweep (run C), so"
+                                 f" whether it is a bound is unknown; rerun `make model-sweep`")
+            bounds[row.name, corner] = True
+    return bounds
+
+
+def crossing_table(recorded, limits):
+    table = []
+    for figure, crossing in recorded.crossings.items():
+        least = min(crossing.by_corner, key=crossing.by_corner.get)
+        greatest = max(crossing.by_corner, key=crossing.by_corner.get)
+        table.append([FIGURE_LABELS.get(figure, figure), show_limit(*limits.get(figure, (None, None))),
+                      show(crossing.by_corner[least]), least, show(crossing.by_corner[greatest]), greatest,
+                      crossing.unit, crossing.source])
+    crossings = sorted({corner for crossing in recorded.crossings.values() for corner in crossing.by_corner})
+    return paragraph(f"""
+        Outside the sign-off run, the filter's ac benches and the transconductor's block bench
+        were also run at {len(crossings)} crossings of the process, supply, temperature and
+        passive ranges (run E). The least and greatest figures are listed below with the
+        crossing of each, beside the limit of the row that judges the same figure at the three
+        corners.""") + list_table(["figure", "limit", "least", "at", "greatest", "at", "unit", "source"],
+                                  table, [16, 10, 8, 14, 8, 14, 6, 24])
+
+
+def electrical(rows, runs, config, commit, date, changed, corners, recorded, bounds, limits):
     titles = [corner_title(corner, config) for corner in corners]
     lines = heading("4. Electrical characteristics") + paragraph("""
         The figures below were simulated at the three corners of the specification. A filter row
@@ -825,18 +1222,26 @@ def electrical(rows, runs, config, commit, date, changed, corners):
         specification. A row measured at fewer corners leaves the others empty.""")
     table = []
     for row in rows:
-        label = row.label + " (stretch)" * row.stretch + " (project row)" * (not row.locked and row.run == "A")
-        table.append([label, show_limit(row.minimum, row.maximum),
-                      *[show(row.by_corner.get(corner)) for corner in corners],
+        label = row.label + " (stretch)" * row.stretch + " (project row)" * (not row.locked)
+        figures = [("at least " if bounds.get((row.name, corner)) else "") + show(row.by_corner.get(corner))
+                   for corner in corners]
+        table.append([label, show_limit(row.minimum, row.maximum), *figures,
                       row.unit, status_text(row), row.source or "none", row.run])
     lines += list_table(["row", "limit", *titles, "unit", "status", "source", "run"], table,
                         [22, 10, 9, 9, 9, 7, 9, 16, 5])
+    if bounds:
+        lines += paragraph("""
+            A figure marked "at least" is a bound. At that corner the model's THD stays below 1 %
+            up to the largest amplitude that the model characterises (run C), so the dynamic
+            range is taken at that amplitude.""")
 
     lines += paragraph(f"""
         The runs named in the tables are listed below. The datasheet was generated by
         ``python3 -m geode.datasheet`` on {date} from commit ``{commit}``.""")
+    result = {record.key: f"recorded at commit {record.commit}" for record in recorded.records}
     lines += list_table(["run", "command", "result"],
-                        [[run.key, f"``{run.command}``", run.verdict] for run in runs], [6, 64, 30])
+                        [[run.key, f"``{run.command}``", result.get(run.key, run.verdict)] for run in runs],
+                        [6, 64, 30])
     if changed:
         shown = ", ".join(sorted(changed)[:8]) + ", ..." * (len(changed) > 8)
         lines += paragraph(f"The tree was dirty when the datasheet was generated ({len(changed)} changed files:"
@@ -845,6 +1250,12 @@ def electrical(rows, runs, config, commit, date, changed, corners):
         if run.stale:
             shown = ", ".join(run.stale[:8]) + ", ..." * (len(run.stale) > 8)
             lines += paragraph(f"The inputs of run {run.key} differ from the tree in {len(run.stale)} files ({shown}).")
+    for record in recorded.records:
+        if record.stale:
+            lines += paragraph(f"Run {record.key} may have simulated other inputs than this tree: "
+                               + "; ".join(record.stale) + ".")
+    lines += paragraph("Runs D to F were made from the project root by the commands below.")
+    lines += literal("\n".join(command.text for record in recorded.records for command in record.commands))
 
     open_rows = [row for row in rows if row.state not in ("met", "measured") or row.pending]
     if open_rows:
@@ -855,64 +1266,98 @@ def electrical(rows, runs, config, commit, date, changed, corners):
                             [[row.label, status_text(row), row.pending or "not on the pending list"]
                              for row in open_rows], [30, 20, 50])
 
-    low, high = CROSSINGS_CUTOFF_HZ
-    tenth_low, tenth_high = CROSSINGS_CUTOFF_TENTH_HZ
-    lines += paragraph(f"""
-        Outside the sign-off run, the filter's ac benches were also run with the schematic core
-        at the eight crossings of the process, supply, temperature and passive ranges
-        (``{CROSSINGS_TARGET}``). They gave cutoffs of {low} Hz to {high} Hz, and of
-        {tenth_low} Hz to {tenth_high} Hz at one tenth of IREF.""")
+    lines += crossing_table(recorded, limits)
     lines += paragraph("The conditions of each row are given below.")
     return lines + list_table(["row", "conditions"], [[row.label, row.about] for row in rows], [30, 70])
 
 
-def model_table(sweep, measured, corners, titles):
+def model_table(sweep, measured, corners, titles, recorded):
     def per_corner(key):
         return [show(sweep.summary[corner][key]) for corner in corners]
 
-    def amplitude(corner):
-        summary = sweep.summary[corner]
-        text = show(summary["amplitude_1pct_v"])
-        return text if summary["amplitude_1pct_reached"] else f"above {text}"
-
-    def quoted(figures):
-        return [figures.get(corner, "") for corner in corners]
+    def bounded(key, word):
+        cells = []
+        for corner in corners:
+            summary = sweep.summary[corner]
+            cells.append(("" if summary["amplitude_1pct_reached"] else word) + show(summary[key]))
+        return cells
 
     def transistors(name, label):
         row = measured.get(name)
         if row is None or not row.by_corner:
             return []
         figures = [show(row.by_corner.get(corner)) for corner in corners]
-        return [[label, f"{row.source}, run {row.run}", *figures, row.unit]]
+        count = ", ".join(re.findall(r"of (\d+) samples", row.label))
+        return [[label.format(count=count), f"{row.source}, run {row.run}", *figures, row.unit]]
+
+    def spreads(figure, statistic):
+        found = {corner: spread for (name, corner), spread in recorded.spreads.items() if name == figure}
+        if not found:
+            return []
+        counts = {len(spread.values) for spread in found.values()}
+        sources = {spread.source for spread in found.values()}
+        if len(counts) != 1 or len(sources) != 1:
+            raise InputError(f"run D gives {figure} from unlike runs ({counts}, {sources})")
+        spread = next(iter(found.values()))
+        label = f"{FIGURE_LABELS[figure]} {statistic}, {counts.pop()} samples"
+        cells = [show(getattr(found[corner], statistic)) if corner in found else "" for corner in corners]
+        return [[label, f"{sources.pop()}, run D", *cells, spread.unit]]
 
     model = "model, run C"
-    schematic = f"schematic core, ``{MISMATCH_TARGET}``"
     rows = [
         ["cutoff", model, *per_corner("cutoff_hz"), "Hz"],
         *transistors("cutoff", "cutoff"),
         ["THD at 0.4 V peak differential, 25 Hz", model, *per_corner("thd_pct_0v4"), "%"],
         *transistors("thd", "THD at 0.4 V peak differential, 25 Hz"),
-        ["amplitude at 1 % THD, 25 Hz", model, *[amplitude(corner) for corner in corners], "V peak differential"],
+        ["amplitude at 1 % THD, 25 Hz", model, *bounded("amplitude_1pct_v", "above "), "V peak differential"],
         ["input-referred noise, 0.1 Hz to 1 kHz", model, *per_corner("noise_uvrms"), "uVrms"],
         *transistors("noise", "input-referred noise, 0.1 Hz to 1 kHz"),
-        ["dynamic range", model, *per_corner("dynamic_range_db"), "dB"],
+        ["dynamic range", model, *bounded("dynamic_range_db", "at least "), "dB"],
         ["cutoff mean, 100 runs", model, *per_corner("mc_cutoff_mean_hz"), "Hz"],
+        *spreads("ac.cutoff_hz", "mean"),
         ["cutoff sigma, 100 runs", model, *per_corner("mc_cutoff_sigma_hz"), "Hz"],
         ["cutoff sigma, analytic", model, *per_corner("analytic_cutoff_sigma_hz"), "Hz"],
+        *spreads("ac.cutoff_hz", "sigma"),
+        *spreads("ac_tenth.cutoff_hz", "mean"),
+        *spreads("ac_tenth.cutoff_hz", "sigma"),
         ["offset sigma, 100 runs", model, *per_corner("mc_offset_sigma_mv"), "mV"],
         ["offset sigma, analytic", model, *per_corner("analytic_offset_sigma_mv"), "mV"],
-        ["cutoff mean, 30 samples", schematic, *quoted(MISMATCH_CUTOFF_MEAN_HZ), "Hz"],
-        ["cutoff sigma, 30 samples", schematic, *quoted(MISMATCH_CUTOFF_SIGMA_HZ), "Hz"],
+        *transistors("offset", "offset sigma, {count} samples"),
+        *spreads("offset.offset_mv", "sigma"),
     ]
-    rows += transistors("offset", "offset sigma, 30 samples")
-    rows.append(["offset sigma, 30 samples", schematic, *quoted(MISMATCH_OFFSET_SIGMA_MV), "mV"])
     return list_table(["figure", "source", *titles, "unit"], rows, [28, 24, 10, 10, 10, 18])
 
 
-def curves(sweep, measured, plot_paths, out, corners, config):
+def model_thd_at(sweep, corner, amplitude):
+    """The model's THD at an amplitude inside its sweep, None beyond it."""
+    amplitudes, distortion = sweep.thd[corner]
+    if amplitude < amplitudes[0] - 1e-9 or amplitude > amplitudes[-1] + 1e-9:
+        return None
+    return float(np.interp(amplitude, amplitudes, distortion))
+
+
+def thd_table(sweep, recorded, corners, titles):
+    amplitudes = sorted({float(a) for corner in corners if corner in recorded.thd_points
+                         for a in recorded.thd_points[corner][0]})
+    rows = []
+    for amplitude in amplitudes:
+        cells = []
+        for corner in corners:
+            measured = dict(zip(*recorded.thd_points.get(corner, ([], []))))
+            cells += [show(measured.get(amplitude)), show(model_thd_at(sweep, corner, amplitude))]
+        rows.append([show(amplitude), *cells])
+    header = ["amplitude (V)"] + [f"{title}, {kind}" for title in titles for kind in ("run F", "model")]
+    return list_table(header, rows, [10, 15, 15, 15, 15, 15, 15])
+
+
+def curves(sweep, measured, plot_paths, out, corners, config, recorded):
     titles = [corner_title(corner, config) for corner in corners]
-    worst_range = min(sweep.summary[corner]["dynamic_range_db"] for corner in corners)
+    worst_corner = min(corners, key=lambda corner: sweep.summary[corner]["dynamic_range_db"])
+    worst_range = show(sweep.summary[worst_corner]["dynamic_range_db"])
+    if not sweep.summary[worst_corner]["amplitude_1pct_reached"]:
+        worst_range = f"at least {worst_range}"
     response, noise = (measured[name].source or "no run" for name in ("cutoff", "noise"))
+    agreement = offset_agreement(measured.get("offset"), recorded)
     return heading("5. Typical curves") + paragraph(f"""
         The differential response at the three corners is plotted below at the nominal IREF
         (solid) and at one tenth of it (dashed). The curves are written by the ac and ac_tenth
@@ -921,18 +1366,23 @@ def curves(sweep, measured, plot_paths, out, corners, config):
         The differential output noise density written by the noise bench of run A ({noise}) is
         plotted below. The input-referred noise row integrates it from 0.1 Hz to 1 kHz and
         divides by the gain at 1 Hz.""") \
-        + image(plot_paths["noise"], out) + paragraph("""
-        THD against the peak differential input amplitude at 25 Hz is plotted below from the
-        model (run C). The dotted lines mark the 1 % limit and the 0.4 V rated amplitude.""") \
-        + image(plot_paths["thd"], out) + paragraph("""
+        + image(plot_paths["noise"], out) + paragraph(f"""
+        THD against the peak differential input amplitude at 25 Hz is plotted below. The lines
+        are the model (run C), and the points are the transistor-level thd bench of run F
+        ({recorded.thd_source}). The dotted lines mark the 1 % limit and the 0.4 V rated
+        amplitude.""") \
+        + image(plot_paths["thd"], out) \
+        + paragraph("The points of run F are listed below beside the model's THD at the same amplitude, in %.") \
+        + thd_table(sweep, recorded, corners, titles) + paragraph("""
         The histograms below are the model's 100-run Monte Carlo of the cutoff and the
         differential output offset at each corner, with a fixed seed (run C).""") \
         + image(plot_paths["monte_carlo"], out) + paragraph(f"""
-        The model's figures are listed below beside the transistor-level mismatch runs. The
-        dynamic range is the 1 % THD amplitude in rms against the integrated input-referred
-        noise, {show(worst_range)} dB at the worst corner. An amplitude marked "above" did not
-        reach 1 % THD within the input range that the model characterises.""") \
-        + model_table(sweep, measured, corners, titles) \
+        The model's figures are listed below beside the transistor-level runs. The dynamic
+        range is the 1 % THD amplitude in rms against the integrated input-referred noise,
+        {worst_range} dB at the worst corner. An amplitude marked "above" did not reach 1 % THD
+        within the input range that the model characterises, so the dynamic range at that
+        corner is a bound. {agreement}""") \
+        + model_table(sweep, measured, corners, titles, recorded) \
         + paragraph("Run C, the model sweep, was made by the commands below.") + literal(sweep.command)
 
 
@@ -998,12 +1448,16 @@ def arguments_parser():
     parser.add_argument("--core-config", type=Path, default=Path("signoff/transconductor.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--model", type=Path, default=Path("build/model-sweep"))
+    parser.add_argument("--mismatch", type=Path, default=Path("build/mismatch"))
+    parser.add_argument("--crossings", type=Path, default=Path("build/crossings"))
+    parser.add_argument("--thd-amplitude", type=Path, default=Path("build/thd-amplitude"))
     parser.add_argument("--layout", type=Path, default=Path("doc/transconductor.png"))
     parser.add_argument("--gds", type=Path, default=Path("build/gds/transconductor.gds"))
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
     parser.add_argument("--plots", type=Path, default=None, help="default: plots/ beside --out")
     parser.add_argument("--allow-dirty", action="store_true", help="generate from a changed tree, and say so")
-    parser.add_argument("--draft", action="store_true", help="take `signoff sim` folders, which are no sign-off")
+    parser.add_argument("--draft", action="store_true",
+                        help="take `signoff sim` folders, which are no sign-off, and shortened recorded runs")
     return parser
 
 
@@ -1017,10 +1471,20 @@ def generate(args):
     # inputs, every one read before anything is written
     sweep = read_sweep(args.model)
     config, filter_run, rows = read_signoff("A", args.signoff, args.config, args.pending, args.draft)
-    _, core_run, core_rows = read_signoff("B", args.core, args.core_config, args.pending, args.draft)
+    core_config, core_run, core_rows = read_signoff("B", args.core, args.core_config, args.pending, args.draft)
     stale = [run for run in (filter_run, core_run) if run.stale]
     if stale and not args.allow_dirty:
         raise InputError(f"the inputs of run {stale[0].key} differ from the tree: {', '.join(stale[0].stale[:5])}")
+    recorded = read_recorded(args.mismatch, args.crossings, args.thd_amplitude)
+    for record in recorded.records:
+        record.stale = stale_inputs(record)
+        if record.stale and not args.allow_dirty:
+            raise InputError(f"run {record.key} (`{record.target}`) may have simulated other inputs than this"
+                             f" tree: {'; '.join(record.stale)}; rerun `{record.target}`")
+    check_recorded(recorded, config, args.draft)
+    bounds = range_bounds(rows + core_rows, sweep)
+    limits = {entry["figure"]: (entry.get("min"), entry.get("max"))
+              for entry in config.rows + core_config.rows if "figure" in entry}
     nominal = bench_curves(args.signoff, "ac", "response.txt", ("frequency", "response"), CORNERS)
     tenth = bench_curves(args.signoff, "ac_tenth", "response.txt", ("frequency", "response"), CORNERS)
     densities = bench_curves(args.signoff, "noise", "noise_density.txt", ("frequency", "onoise_spectrum"), CORNERS)
@@ -1035,18 +1499,19 @@ def generate(args):
     paths = {name: plots_folder / file for name, file in PLOTS.items()}
     plots.response(nominal, tenth, paths["response"])
     plots.noise(densities, paths["noise"])
-    plots.thd(sweep.thd, paths["thd"])
+    plots.thd(sweep.thd, paths["thd"], recorded.thd_points)
     plots.monte_carlo(sweep.monte_carlo, paths["monte_carlo"])
 
     # text
     runs = [filter_run, core_run, Run("C", "make model-sweep", "sweep of the model at three corners", [])]
+    runs += [Run(record.key, record.target, "", []) for record in recorded.records]
     date = datetime.date.today().isoformat()
     parts = [
         description(),
         pins(ports),
         conditions(config, bench_nominal, bench_tenth),
-        electrical(rows + core_rows, runs, config, commit, date, changed, CORNERS),
-        curves(sweep, {row.name: row for row in rows}, paths, args.out, CORNERS, config),
+        electrical(rows + core_rows, runs, config, commit, date, changed, CORNERS, recorded, bounds, limits),
+        curves(sweep, {row.name: row for row in rows}, paths, args.out, CORNERS, config, recorded),
         layout(args.layout, args.out, width_um, height_um),
         area_section(area),
     ]

@@ -64,11 +64,15 @@ def noise(densities, path):
 # Model sweep
 # ----------------------------------------------------------------------------
 
-def thd(sweeps, path, limit_pct=1.0, rated_v=0.4):
-    """THD against input amplitude, {corner: (amplitude_v, thd_pct)}."""
+def thd(sweeps, path, points=None, limit_pct=1.0, rated_v=0.4):
+    """THD against input amplitude of the model as lines and of the transistors
+    as points, each {corner: (amplitude_v, thd_pct)}."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (amplitude, distortion) in sweeps.items():
-        axes.semilogy(amplitude, distortion, color=colour(corner), label=corner)
+        axes.semilogy(amplitude, distortion, color=colour(corner), label=f"{corner}, model")
+    for corner, (amplitude, distortion) in (points or {}).items():
+        axes.semilogy(amplitude, distortion, color=colour(corner), linestyle="none", marker="o",
+                      markersize=4, label=f"{corner}, transistors")
     axes.axhline(limit_pct, color="#888888", linewidth=0.8, linestyle=":")
     axes.axvline(rated_v, color="#888888", linewidth=0.8, linestyle=":")
     axes.set_xlabel("input amplitude (V peak differential)")

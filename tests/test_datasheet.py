@@ -4,6 +4,9 @@
 
 import json
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -261,6 +264,20 @@ def test_damaged_sweep_fails(tmp_path, damage):
         datasheet.read_sweep(folder)
 
 
+@pytest.mark.parametrize("flag", [None, "false", 0])
+def test_sweep_without_the_reached_flag_fails(tmp_path, flag):
+    folder = write_sweep(tmp_path / "sweep")
+    path = folder / "ss_0c_1v62" / "summary.json"
+    summary = json.loads(path.read_text())
+    if flag is None:
+        del summary["amplitude_1pct_reached"]
+    else:
+        summary["amplitude_1pct_reached"] = flag
+    path.write_text(json.dumps(summary))
+    with pytest.raises(datasheet.InputError, match="amplitude_1pct_reached"):
+        datasheet.read_sweep(folder)
+
+
 def test_generator_refuses_a_missing_sweep(tmp_path, capsys):
     out = tmp_path / "datasheet.rst"
     status = datasheet.main(["--model", str(tmp_path / "absent"), "--signoff", str(tmp_path),
@@ -268,6 +285,280 @@ def test_generator_refuses_a_missing_sweep(tmp_path, capsys):
     assert status == 1
     assert "model sweep" in capsys.readouterr().err
     assert not out.exists() and not (tmp_path / "plots").exists()
+
+
+# ----------------------------------------------------------------------------
+# Recorded runs
+# ----------------------------------------------------------------------------
+# The folders under tests/cases/recorded/ are shortened runs of the real make
+# targets, made with no local change in their inputs by
+#     make mismatch MISMATCH_SAMPLES=3                             at 2218a8b
+#     make crossings CROSSINGS="ss_0c_1v98_high ff_70c_1v62_low"   at 1a08038
+#     make thd-amplitude THD_AMPLITUDES=0.4,1.2                    at 1a08038
+# and copied with their run.txt, each command's spec/values.csv and
+# spec/table.md, and the first cells.spice of each bench, cut down to its
+# comment, .subckt and .ends lines.
+
+CASES = Path(__file__).resolve().parent / "cases" / "recorded"
+
+CROSSING_CUTOFF_SS = 86.37685
+CROSSING_CUTOFF_FF = 111.9351
+
+
+def copy_case(tmp_path, name):
+    return Path(shutil.copytree(CASES / name, tmp_path / name))
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_command_is_parsed():
+    command = datasheet.parse_command(
+        "signoff sim crossings/mismatch.toml ac ac_tenth --corner tt_27c_1v80,ss_0c_1v62 --samples 30 -j 2"
+        " --at amplitude=0.4,1.2 --out build/mismatch/cutoff_tt", "here")
+    assert command.config == Path("crossings/mismatch.toml")
+    assert command.benches == ["ac", "ac_tenth"]
+    assert command.corners == ["tt_27c_1v80", "ss_0c_1v62"]
+    assert command.samples == 30
+    assert command.at == {"amplitude": ["0.4", "1.2"]}
+    assert command.out == Path("build/mismatch/cutoff_tt")
+
+
+@pytest.mark.parametrize("text", [
+    "signoff run crossings/mismatch.toml ac --corner tt_27c_1v80 --out x/y",
+    "signoff sim crossings/mismatch.toml --corner tt_27c_1v80 --out x/y",
+    "signoff sim crossings/mismatch.toml ac --out x/y",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80 --samples three --out x/y",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80 --seed 4 --out x/y",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80 --at amplitude --out x/y",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80 --at amplitude=0.4, --out x/y",
+    "signoff sim crossings/mismatch.toml ac --corner tt_27c_1v80 --out x/y --out x/z",
+])
+def test_garbled_command_fails(text):
+    with pytest.raises(datasheet.InputError):
+        datasheet.parse_command(text, "here")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("tt_27c_1v80", ("tt_27c_1v80", 0, {})),
+    ("tt_27c_1v80 sample 7", ("tt_27c_1v80", 7, {})),
+    ("ss_0c_1v62 amplitude=1.1", ("ss_0c_1v62", 0, {"amplitude": "1.1"})),
+])
+def test_place_is_read(text, expected):
+    assert datasheet.place(text, "here") == expected
+
+
+@pytest.mark.parametrize("text", ["tt_27c_1v80 sample x", "tt_27c_1v80, sigma of 30 samples", "", "tt amplitude"])
+def test_garbled_place_fails(text):
+    with pytest.raises(datasheet.InputError):
+        datasheet.place(text, "here")
+
+
+def test_mismatch_spreads_of_the_recorded_case(tmp_path):
+    record, spreads = datasheet.read_mismatch(copy_case(tmp_path, "mismatch"))
+    assert (record.key, record.commit, record.changed) == ("D", "2218a8b", 0)
+    assert len(record.commands) == 5
+    assert sorted(spreads) == [("ac.cutoff_hz", "tt_27c_1v80"), ("ac_tenth.cutoff_hz", "tt_27c_1v80"),
+                               ("offset.offset_mv", "ff_70c_1v98"), ("offset.offset_mv", "ss_0c_1v62"),
+                               ("offset.offset_mv", "tt_27c_1v80")]
+    offset = spreads["offset.offset_mv", "tt_27c_1v80"]
+    assert list(offset.values) == [-0.171593, -15.9447, -3.91452]
+    # `signoff sim signoff/geode_lowpass.toml offset --samples 3` printed 8.241416 for its sigma row
+    assert offset.sigma == pytest.approx(8.241416, rel=1e-6)
+    assert offset.mean == pytest.approx(-6.676938, rel=1e-6)
+    assert offset.unit == "mV" and offset.source == "extracted core, other blocks schematic"
+    assert spreads["ac.cutoff_hz", "tt_27c_1v80"].mean == pytest.approx((95.78873 + 100.0986 + 99.9653) / 3)
+
+
+def test_crossings_of_the_recorded_case(tmp_path):
+    record, crossings = datasheet.read_crossings(copy_case(tmp_path, "crossings"))
+    assert record.key == "E" and len(record.commands) == 3
+    assert sorted(crossings) == ["ac.cutoff_hz", "ac_tenth.cutoff_hz", "transconductor.tc_dc_gain",
+                                 "transconductor.tc_gm_ns"]
+    cutoff = crossings["ac.cutoff_hz"]
+    assert cutoff.by_corner == {"ss_0c_1v98_high": CROSSING_CUTOFF_SS, "ff_70c_1v62_low": CROSSING_CUTOFF_FF}
+    assert cutoff.source == "extracted core, other blocks schematic"
+    assert crossings["transconductor.tc_dc_gain"].source == "extracted core"
+    assert crossings["transconductor.tc_dc_gain"].unit == "V/V"
+
+
+def test_thd_points_of_the_recorded_case(tmp_path):
+    record, points, source = datasheet.read_thd_points(copy_case(tmp_path, "thd-amplitude"))
+    assert record.key == "F" and source == "extracted core, other blocks schematic"
+    assert sorted(points) == sorted(CORNERS)
+    amplitude, distortion = points["tt_27c_1v80"]
+    assert list(amplitude) == [0.4, 1.2]
+    assert list(distortion) == [0.0174357, 2.72847]
+    assert list(points["ff_70c_1v98"][1]) == [0.0055789, 0.675529]
+
+
+@pytest.mark.parametrize("name, reader, target", [
+    ("mismatch", datasheet.read_mismatch, "make mismatch"),
+    ("crossings", datasheet.read_crossings, "make crossings"),
+    ("thd-amplitude", datasheet.read_thd_points, "make thd-amplitude"),
+])
+def test_missing_or_unfinished_record_fails(tmp_path, name, reader, target):
+    with pytest.raises(datasheet.InputError, match=target):
+        reader(tmp_path / "absent")
+    folder = copy_case(tmp_path, name)
+    edit(folder / "run.txt", "complete\n", "")
+    with pytest.raises(datasheet.InputError, match="part-way"):
+        reader(folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("commit 2218a8b", "commit 2218a8", "not a commit"),
+    ("changed 0", "changed none", "not a count"),
+    ("folder build/mismatch\n", "", "no folder"),
+    ("changed 0\n", "changed 0\nchanged 0\n", "cannot read"),
+    ("complete", "done\ncomplete", "cannot read"),
+    ("--out build/mismatch/offset_ss", "--out build/other/offset_ss", "outside"),
+    ("--out build/mismatch/offset_ss", "--out build/mismatch", "outside"),
+    ("--samples 3 -j 2 --out build/mismatch/offset_ff", "-j 2 --out build/mismatch/offset_ff", "no mismatch"),
+])
+def test_garbled_record_fails(tmp_path, old, new, message):
+    folder = copy_case(tmp_path, "mismatch")
+    edit(folder / "run.txt", old, new)
+    with pytest.raises(datasheet.InputError, match=message):
+        datasheet.read_mismatch(folder)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda spec: (spec / "values.csv").unlink(), "missing"),
+    (lambda spec: (spec / "table.md").unlink(), "missing"),
+    (lambda spec: edit(spec / "values.csv", "row,where,value,unit,netlist", "row,place,value,unit,netlist"),
+     "header"),
+    (lambda spec: edit(spec / "values.csv", "-15.9447", "-15.9447x"), "not a number"),
+    (lambda spec: edit(spec / "values.csv", "sample 3", "sample 2"), "twice"),
+    (lambda spec: edit(spec / "values.csv", "tt_27c_1v80 sample 3", "ss_0c_1v62 sample 3"), "no place"),
+    (lambda spec: edit(spec / "values.csv", "tt_27c_1v80 sample 3", "tt_27c_1v80 sample 4"), "no place"),
+    (lambda spec: edit(spec / "values.csv", "tt_27c_1v80 sample 3", "tt_27c_1v80"), "no place"),
+    (lambda spec: (spec / "values.csv").write_text(
+        "\n".join((spec / "values.csv").read_text().splitlines()[:3]) + "\n"), "2 of the 3"),
+    (lambda spec: (spec / "values.csv").write_text("row,where,value,unit,netlist\n"), "0 values"),
+    (lambda spec: edit(spec / "table.md", "| -0.17159 |", "| -0.2 |"), "no value of values.csv"),
+    (lambda spec: shutil.rmtree(spec / "offset"), "cells.spice"),
+])
+def test_damaged_mismatch_output_fails(tmp_path, damage, message):
+    folder = copy_case(tmp_path, "mismatch")
+    damage(folder / "offset_tt" / "spec")
+    with pytest.raises(datasheet.InputError, match=message):
+        datasheet.read_mismatch(folder)
+
+
+def test_crossing_and_thd_outputs_with_a_figure_missing_fail(tmp_path):
+    folder = copy_case(tmp_path, "crossings")
+    values = folder / "blocks" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("crossing_cutoff_tenth,")))
+    with pytest.raises(datasheet.InputError, match="crossing_cutoff_tenth"):
+        datasheet.read_crossings(folder)
+
+    folder = copy_case(tmp_path, "thd-amplitude")
+    edit(folder / "thd" / "spec" / "values.csv", "ss_0c_1v62 amplitude=1.2", "ss_0c_1v62 amplitude=1.1")
+    with pytest.raises(datasheet.InputError, match="no place"):
+        datasheet.read_thd_points(folder)
+
+
+def git_in(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *arguments],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_stale_inputs_of_a_record(tmp_path):
+    git_in(tmp_path, "init", "-q")
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "cell.spice").write_text(".subckt cell A\n.ends\n")
+    (tmp_path / "notes.md").write_text("first\n")
+    git_in(tmp_path, "add", ".")
+    git_in(tmp_path, "commit", "-q", "-m", "first")
+    commit = datasheet.git("rev-parse", "--short=7", "HEAD", root=tmp_path).strip()
+    record = datasheet.Record("D", "make mismatch", tmp_path, commit, ["ip"], 0, [])
+    assert datasheet.stale_inputs(record, root=tmp_path) == []
+
+    # a change outside the inputs, committed, leaves the run current
+    (tmp_path / "notes.md").write_text("second\n")
+    git_in(tmp_path, "commit", "-q", "-am", "second")
+    assert datasheet.stale_inputs(record, root=tmp_path) == []
+
+    (tmp_path / "ip" / "cell.spice").write_text(".subckt cell A B\n.ends\n")
+    assert "ip/cell.spice" in datasheet.stale_inputs(record, root=tmp_path)[0]
+    git_in(tmp_path, "commit", "-q", "-am", "third")
+    assert "ip/cell.spice" in datasheet.stale_inputs(record, root=tmp_path)[0]
+
+    record.changed = 2
+    assert "2 of its input files had local changes" in datasheet.stale_inputs(record, root=tmp_path)[0]
+    record.commit = "0123456"
+    with pytest.raises(datasheet.InputError, match="git diff"):
+        datasheet.stale_inputs(record, root=tmp_path)
+
+
+def recorded_cases(tmp_path):
+    return datasheet.read_recorded(copy_case(tmp_path, "mismatch"), copy_case(tmp_path, "crossings"),
+                                   copy_case(tmp_path, "thd-amplitude"))
+
+
+def offset_row(sigma, source="extracted core, other blocks schematic", samples=3):
+    row = datasheet.Row("offset", f"differential output offset, sigma of {samples} samples", "", "offset",
+                        None, 15.0, "mV", False, True, "met", {"tt_27c_1v80": sigma})
+    row.source, row.run = source, "A"
+    return row
+
+
+def test_offset_of_the_same_samples_must_agree(tmp_path):
+    recorded = recorded_cases(tmp_path)
+    assert "agree" in datasheet.offset_agreement(offset_row(8.241416), recorded)
+    for sigma in (2 * 8.241416, 8.241416 / 2, 8.3):
+        with pytest.raises(datasheet.InputError, match="same samples"):
+            datasheet.offset_agreement(offset_row(sigma), recorded)
+    assert "other netlists" in datasheet.offset_agreement(offset_row(7.06, "schematic"), recorded)
+    assert "another count of samples" in datasheet.offset_agreement(offset_row(7.06, samples=30), recorded)
+    recorded.mismatch.stale = ["1 of its input files differ"]
+    assert "revision" in datasheet.offset_agreement(offset_row(7.06), recorded)
+
+
+def test_shortened_runs_are_only_a_draft(tmp_path):
+    recorded = recorded_cases(tmp_path)
+    config = datasheet.read_config("signoff/geode_lowpass.toml")
+    with pytest.raises(datasheet.InputError, match="3 samples"):
+        datasheet.check_recorded(recorded, config, draft=False)
+    datasheet.check_recorded(recorded, config, draft=True)
+    for spread in recorded.spreads.values():
+        spread.values = np.resize(spread.values, 30)
+    with pytest.raises(datasheet.InputError, match="2 of the 8 crossings"):
+        datasheet.check_recorded(recorded, config, draft=False)
+
+
+@pytest.mark.parametrize("first, second", [(86.4, 112.0), (112.0, 86.4)])
+def test_crossing_table_gives_least_and_greatest_in_either_order(tmp_path, first, second):
+    recorded = recorded_cases(tmp_path)
+    recorded.crossings = {"ac.cutoff_hz": datasheet.Crossing(
+        "ac.cutoff_hz", "Hz", "extracted core", {"ss_0c_1v98_high": first, "ff_70c_1v62_low": second})}
+    lines = datasheet.crossing_table(recorded, {"ac.cutoff_hz": (80.0, 120.0)})
+    cells = [line.strip(" *-") for line in lines[lines.index(".. list-table::"):] if line.startswith("  ")]
+    least = "ss_0c_1v98_high" if first < second else "ff_70c_1v62_low"
+    greatest = "ff_70c_1v62_low" if first < second else "ss_0c_1v98_high"
+    assert cells[-8:] == ["cutoff", "80 to 120", "86.4", least, "112", greatest, "Hz", "extracted core"]
+
+
+def range_row(by_corner):
+    return datasheet.Row("dynamic_range", "dynamic range", "", "model", 64.0, None, "dB", True, True, "met",
+                         by_corner)
+
+
+def test_dynamic_range_is_a_bound_where_1pct_was_not_reached(tmp_path):
+    sweep = datasheet.read_sweep(write_sweep(tmp_path / "sweep"))
+    # the written sweep reaches 1 % at ss and ff only
+    rows = [range_row({"tt_27c_1v80": 70.0, "ss_0c_1v62": 69.0, "ff_70c_1v98": 68.0})]
+    assert datasheet.range_bounds(rows, sweep) == {("dynamic_range", "tt_27c_1v80"): True}
+    for value in (70.1, 69.9):
+        with pytest.raises(datasheet.InputError, match="bound"):
+            datasheet.range_bounds([range_row({"tt_27c_1v80": value})], sweep)
+    assert datasheet.range_bounds([range_row({"ss_0c_1v62": 75.0})], sweep) == {}
 
 
 # ----------------------------------------------------------------------------
@@ -326,12 +617,14 @@ def write_runs(folder, bench, file, names, columns):
                                          ".subckt transconductor A\n.ends\n* bias_tree\n.subckt bias_tree A\n.ends\n")
 
 
-def test_generator_writes_the_datasheet(tmp_path):
+def test_generator_writes_the_datasheet(tmp_path, capsys):
     import gdstk
 
     filter_folder, core_folder = tmp_path / "filter", tmp_path / "core"
     write_signoff(filter_folder, "signoff/geode_lowpass.toml",
-                  {"cutoff": {"tt_27c_1v80": 97.9, "ss_0c_1v62": 87.2, "ff_70c_1v98": 111.1}}, "geode_lowpass")
+                  {"cutoff": {"tt_27c_1v80": 97.9, "ss_0c_1v62": 87.2, "ff_70c_1v98": 111.1},
+                   "dynamic_range": {"tt_27c_1v80": 70.0, "ss_0c_1v62": 69.0, "ff_70c_1v98": 68.0}},
+                  "geode_lowpass")
     write_signoff(core_folder, "signoff/transconductor.toml",
                   {"transconductance": {"tt_27c_1v80": 31.5, "ss_0c_1v62": 31.2, "ff_70c_1v98": 31.8}},
                   "transconductor")
@@ -348,11 +641,24 @@ def test_generator_writes_the_datasheet(tmp_path):
     library.write_gds(tmp_path / "core.gds")
     (tmp_path / "core.png").write_bytes(b"picture")
 
+    # the recorded cases, dated to this commit so that only their shortness stops them
+    head = datasheet.git("rev-parse", "--short=7", "HEAD").strip()
+    recorded = []
+    for name, option in (("mismatch", "--mismatch"), ("crossings", "--crossings"),
+                         ("thd-amplitude", "--thd-amplitude")):
+        folder = copy_case(tmp_path, name)
+        record = folder / "run.txt"
+        record.write_text(re.sub(r"(?m)^commit \w+$", f"commit {head}", record.read_text()))
+        recorded += [option, str(folder)]
+
     out = tmp_path / "doc" / "datasheet.rst"
     arguments = ["--signoff", str(filter_folder), "--core", str(core_folder),
                  "--model", str(write_sweep(tmp_path / "sweep")), "--gds", str(tmp_path / "core.gds"),
-                 "--layout", str(tmp_path / "core.png"), "--out", str(out), "--allow-dirty"]
-    assert datasheet.main(arguments) == 0
+                 "--layout", str(tmp_path / "core.png"), "--out", str(out), "--allow-dirty", *recorded]
+    assert datasheet.main(arguments) == 1
+    assert "3 samples" in capsys.readouterr().err and not out.exists()
+
+    assert datasheet.main(arguments + ["--draft"]) == 0
     text = out.read_text()
     assert text.startswith(".. This file is generated by geode/datasheet.py (`make datasheet`)")
     for number in range(1, 8):
@@ -360,10 +666,26 @@ def test_generator_writes_the_datasheet(tmp_path):
     assert "100.0 um by 50.0 um" in text
     assert "extracted core, other blocks schematic" in text and "unmet, not measured" in text
     assert "``signoff run signoff/geode_lowpass.toml``" in text
+    assert "Draft." in text
     assert sorted(path.name for path in (out.parent / "plots").iterdir()) == sorted(datasheet.PLOTS.values())
+
+    # the written sweep reaches no 1 % THD at tt, so both of its figures there are bounds
+    assert "     - above 1.2\n" in text
+    assert text.count("     - at least 70\n") == 2
+    assert "A figure marked \"at least\" is a bound." in text
+
+    # recorded runs, their sources and their commands
+    for key, target in (("D", "make mismatch"), ("E", "make crossings"), ("F", "make thd-amplitude")):
+        assert f"   * - {key}\n     - ``{target}``\n     - recorded at commit {head}\n" in text
+    assert "extracted core, other blocks schematic, run D" in text
+    assert "offset sigma, 3 samples" in text and "     - 8.241\n" in text
+    assert "    signoff sim crossings/mismatch.toml offset --corner ss_0c_1v62 --samples 3" in text
+    assert "     - 2.728\n" in text and "(extracted core, other blocks schematic)" in text
+    assert f"     - {datasheet.show(CROSSING_CUTOFF_SS)}\n     - ss_0c_1v98_high\n" in text
+    assert "transconductor DC gain" in text
 
     # a folder without its report is no sign-off run, unless a draft is asked for
     (filter_folder / "report.json").unlink()
     assert datasheet.main(arguments) == 1
+    assert "report.json is missing" in capsys.readouterr().err
     assert datasheet.main(arguments + ["--draft"]) == 0
-    assert "Draft." in out.read_text()

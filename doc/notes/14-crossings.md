@@ -225,3 +225,27 @@ The cause is the main OTA's cascode bias. Its bias diode is fed from PCAS throug
 The Gm in the filter was taken as ω C1 |v(X)| / |v(INP) − v(OUTFP)| with C1 = 80.59 pF from the capacitor bench. Shunting IB1 to IB4 and PCAS with 1 F in the same copies changed no cutoff, so the bias lines carry no signal that matters. Copies of the transconductor bench at both supplies gave an input capacitance of 90 fF and an output capacitance of 16 fF at either supply, and a common-mode Gm below 4 pS, none of which can account for it. Note that the transconductor bench therefore reads Gm 0.6 % (1.62 V) to 1.6 % (1.98 V) above the transconductor in the filter at ss, 0 °C, which the model must take into account.
 
 No limit is missed, so no change was made. The term can be removed by making the cascode bias feed and its return track each other, either by returning a current mirrored from PCAS in the main OTA, or by giving the tree's PCAS feed leg a cascode of its own that still conducts while PCAS sits at VDD at power-up.
+
+## 14.6 Recorded run
+
+The figures above were taken by hand from the run of section 14.2, on the schematic core, and were later typed into the datasheet's generator, where they outlived two revisions of the netlists. The configuration now simulates the drawn core extracted (capacitance only), as the sign-off does, and lists unit_pair, attenuator and main_ota as cells of their own for the benches that take them alone. It carries four stretch rows with no bound, which gate nothing and leave the figure of every crossing in spec/values.csv:
+
+| row | figure | unit |
+|---|---|---|
+| crossing_cutoff | ac.cutoff_hz | Hz |
+| crossing_cutoff_tenth | ac_tenth.cutoff_hz | Hz |
+| crossing_gm | transconductor.tc_gm_ns | nS |
+| crossing_dc_gain | transconductor.tc_dc_gain | V/V |
+
+`make crossings` runs the same commands as before, with the output below build/crossings/ (blocks and cap_array/NAME), and writes build/crossings/run.txt. That record holds the commit, the inputs that the run simulates with the count of local changes among them, every command once it has ended, and a last line "complete". The datasheet reads the figures from spec/values.csv through that record, names the netlists from each bench's cells.spice, and refuses a run that is missing, unfinished, garbled or made from other inputs than its own tree. A run over fewer than the eight crossings is taken only for a draft (`--draft`).
+
+The whole run was not repeated here. A shortened run, `make crossings CROSSINGS="ss_0c_1v98_high ff_70c_1v62_low"` at commit 1a08038 with no local change, gave the figures below on the extracted core. Its record and outputs are the fixture of the datasheet's tests.
+
+| figure | ss_0c_1v98_high | ff_70c_1v62_low |
+|---|---|---|
+| cutoff_hz | 86.38 | 111.94 |
+| ac_tenth cutoff_hz | 8.437 | 11.162 |
+| tc_gm_ns | 31.21 | 31.82 |
+| tc_dc_gain | 478.4 | 536.0 |
+
+Against the schematic core of section 14.3 the cutoffs moved by less than 0.3 %, and the transconductor's DC gain fell by about 6 %, which leaves it eight times the budget of 60.

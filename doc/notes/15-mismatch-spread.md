@@ -43,3 +43,11 @@ The relative sigma of the cutoff is 1.85 % at the nominal reference and 2.52 % a
 | one tenth of IREF, ss_0c_1v98_high | 8.441 Hz | 8 Hz | 2.1 | about 2 % |
 
 At one tenth of IREF the slow, cold corners leave only about two sigma of mismatch margin, so a few percent of parts would fall below 8 Hz there. The cutoff_tenth row does not see this because it carries no samples.
+
+## 15.5 Recorded run
+
+The tt offset sigma of section 15.3 (8.31 mV) was taken on the schematic core with the previous output buffer, and the datasheet printed it beside the sign-off's 7.06 mV on the extracted core without saying so. The two cannot agree, because the extracted core holds other device instances than the schematic, so the same seed draws other mismatch. `signoff sim crossings/mismatch.toml offset --corner tt_27c_1v80 --samples 3` on the schematic core gave 10.75 mV, 17.93 mV and 11.79 mV for the first three seeds, and the same command on the extracted core −0.17 mV, −15.94 mV and −3.91 mV.
+
+crossings/mismatch.toml now simulates the drawn core extracted, as the sign-off does, so at tt_27c_1v80 it draws the same samples on the same netlists as the locked offset row. `make mismatch` writes its five runs below build/mismatch/ and a record, build/mismatch/run.txt, of the commit, the inputs with the count of local changes among them, every command once it has ended, and a last line "complete". The datasheet reads each sample from spec/values.csv through that record and refuses a run that is missing, unfinished, garbled or made from other inputs than its own tree. A run over another count of samples than the offset row is taken only for a draft (`--draft`). Where both runs are current and simulate the same netlists, it also requires the tt offset sigma of the two to agree within 0.1 %.
+
+The whole run was not repeated here. A shortened run, `make mismatch MISMATCH_SAMPLES=3` at commit 2218a8b with no local change, gave an offset sigma of 8.241 mV at tt over three samples, equal to the 8.241 mV that `signoff sim signoff/geode_lowpass.toml offset --corner tt_27c_1v80 --samples 3` printed for the same netlists. Its record and outputs are the fixture of the datasheet's tests.
