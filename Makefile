@@ -29,7 +29,7 @@ $(PACKAGES): requirements.txt
 # ----------------------------------------------------------------------------
 # The committed tables are compared with this fresh copy by `signoff run`.
 
-build: build/tables/nfet_01v8.csv layout
+build: build/tables/nfet_01v8.csv $(GDS)
 
 build/tables/nfet_01v8.csv: sizing/sweep.py $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out build/tables
@@ -41,11 +41,20 @@ tables: $(PACKAGES)
 
 .PHONY: layout picture
 
-layout: $(PACKAGES)
-	$(PYTHON) layout/transconductor.py --out build/gds/transconductor.gds
+# `make layout` always draws, as the planted faults' builds need.  The other
+# targets take the GDS as a file, remade only when its script changes, so
+# that no target rewrites it under a run that is reading it.
 
-picture: layout
-	$(PYTHON) layout/render.py --gds build/gds/transconductor.gds --out doc/transconductor.png
+GDS := build/gds/transconductor.gds
+
+layout: $(PACKAGES)
+	$(PYTHON) layout/transconductor.py --out $(GDS)
+
+$(GDS): layout/transconductor.py $(PACKAGES)
+	$(PYTHON) layout/transconductor.py --out $@
+
+picture: $(GDS)
+	$(PYTHON) layout/render.py --gds $(GDS) --out doc/transconductor.png
 
 # ----------------------------------------------------------------------------
 # Main job: the filter at the typical corner
@@ -115,7 +124,7 @@ space     := $(empty) $(empty)
 
 .PHONY: crossings mismatch model-sweep datasheet thd-amplitude
 
-crossings: layout
+crossings: $(GDS)
 	$(call record_start,build/crossings)
 	$(call record_sim,build/crossings,crossings/crossings.toml $(BLOCKS) ac ac_tenth \
 	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 --out build/crossings/blocks)
@@ -131,7 +140,7 @@ crossings: layout
 
 MISMATCH_SAMPLES := 30
 
-mismatch: layout
+mismatch: $(GDS)
 	$(call record_start,build/mismatch)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml ac --corner $(TYPICAL) \
 	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/cutoff_tt)
@@ -181,7 +190,7 @@ thd-amplitude: build
 # and the core, the model sweep and the three recorded runs above.  It runs
 # none of them, and stops with the name of the first one that is missing.
 
-datasheet: layout
+datasheet: $(GDS)
 	$(PYTHON) -m geode.datasheet --signoff build/signoff/geode_lowpass \
 	    --core build/signoff/transconductor --model build/model-sweep \
 	    --mismatch build/mismatch --crossings build/crossings \
