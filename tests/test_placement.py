@@ -12,6 +12,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from geode import netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "transconductor.gds"
 CASES = ROOT / "tests" / "cases"
@@ -242,7 +244,7 @@ def measure(path):
     for gate in gates:
         x0, y0, x1, y1 = gate["box"]
         if x1 - x0 == INPUT_L and y1 - y0 >= INPUT_W:
-            fingers.append({"x": (x0 + x1) / 2, "y": (y0 + y1) / 2, "area": (x1 - x0) * (y1 - y0),
+            fingers.append({"x": (x0 + x1) / 2, "y": (y0 + y1) / 2, "area": (x1 - x0) * (y1 - y0), "w": y1 - y0,
                             "gate": net("poly", gate["poly"]), "sd": tuple(net("sd", k) for k in gate["pieces"])})
 
     # sources on VSS are left out, so that the dummies never form a pair
@@ -251,7 +253,7 @@ def measure(path):
     pairs = group_pairs([finger for finger in fingers if vss not in finger["sd"]])
     names, found = name_pairs(pairs, (ports["INP"], ports["INN"]))
     problems += found
-    offsets = {}
+    offsets, widths = {}, {}
     for source, devices in pairs.items():
         name = names.get(source, "pair at {:.2f}, {:.2f} um".format(*(v / 1000 for v in centroid(
             [finger for group in devices.values() for finger in group]))))
@@ -259,6 +261,7 @@ def measure(path):
             problems.append(f"{name}: {len(devices)} devices of {sorted(len(g) for g in devices.values())} fingers")
             continue
         offsets[name] = offset_um(*devices.values())
+        widths[name] = sorted(sorted(finger["w"] / 1000 for finger in group) for group in devices.values())
         if offsets[name] > LIMIT_UM:
             problems.append(f"{name}: centroids {offsets[name]:.3f} um apart")
 
@@ -288,7 +291,7 @@ def measure(path):
             ends += any(x < min(row) for x in beside) + any(x > max(row) for x in beside)
     if len(dummies) != 4 or ends != 4:
         problems.append(f"main pair: {len(dummies)} dummies on VSS, {ends} of 4 row ends covered")
-    return {"offsets": offsets, "orders": orders, "dummies": len(dummies), "problems": problems}
+    return {"offsets": offsets, "widths": widths, "orders": orders, "dummies": len(dummies), "problems": problems}
 
 
 # ----------------------------------------------------------------------------
@@ -317,6 +320,22 @@ def test_built_core_keeps_its_matching():
     assert max(report["offsets"].values()) < 0.001
     assert report["orders"] == {1: "a, c, d, b", 2: "a, c, d, b"}
     assert report["dummies"] == 4
+
+
+def test_drawn_fingers_are_the_schematic_instances():
+    """Each input device is drawn as the fingers that its schematic lists,
+    so that the schematic, LVS and the extraction simulate the same widths."""
+    widths = measure(GDS)["widths"]
+    cells = netlist.filter_cells()
+    cell_of = {1: "unit_pair_50", 2: "unit_pair_200"}
+    for name in PAIRS:
+        cell = "main_ota" if name == "main" else cell_of[int(name.split()[1])]
+        for stem in ("xin_p", "xin_n"):
+            group = cells[cell][stem]
+            assert group.l_um == pytest.approx(INPUT_L / 1000)
+            assert [group.w_um / group.count] * group.count in widths[name], (name, stem)
+    assert widths["attenuator 1 a"] == [[3.125] * 4] * 2
+    assert widths["main"] == [[12.5] * 4] * 2
 
 
 def test_broken_attenuator_order_is_reported(tmp_path):
