@@ -159,13 +159,15 @@ The findings, their severity and their fixes are listed in the table below.
      - medium
      - Numerical, with no removable cause found (gmin, iteration limits,
        the reference source, the body network and tolerances were tried).
-       The slow ramp of the power-up bench starts from a 100 us step to
-       0.4 V, the lowest step tried that avoids the crawl at every corner.
-       Found in the review of the first cut.
-     - Project row ``power_up`` (bench ``powerup``: the 10 ms ramp from
-       0.4 V and the 100 us ramp from 0 V, X and OUTF within 10 mV of VCM
-       15 ms after each ramp) at every corner in CI. A 10 ms ramp from 0 V is
-       not simulated by any bench.
+       A 100 TOhm shunt from every node to ground (``rshunt``, in the
+       power-up deck alone) lets the 10 ms ramp from 0 V finish at tt and
+       ss, and moves the row's figure by under 0.01 mV. At ff 70 °C 1.98 V
+       the ramp still crawls, so there it starts from a 100 us step to
+       0.4 V. Found in the review of the first cut.
+     - Project row ``power_up`` (bench ``powerup``: the 10 ms ramp, from
+       0 V at tt and ss and from 0.4 V at ff, and the 100 us ramp from 0 V,
+       X and OUTF within 10 mV of VCM 15 ms after each ramp) at every corner
+       in CI. The runs with and without the shunt are in the power-up note.
    * - DR13
      - A fresh clone with an empty HOME. ``make sim``, the first command of
        the README, stops because build/gds/transconductor.gds does not
@@ -183,8 +185,12 @@ The findings, their severity and their fixes are listed in the table below.
        1,907 fF quoted), which lowers the core's Gm corner from 17.7 kHz to
        17.1 kHz.
      - medium
-     - met4 only as straps over the via3 columns, and the wiring figure
-       restated. Found in the review of the drawn core and the model.
+     - The top plate is reached through one column of via3 at the capm
+       edge under a 0.6 um met4 strap. Straps over every via3 column still
+       left 32.9 fF a node, because Magic adds a fringe term along each
+       strap edge, and the single strap leaves 4.7 fF to 5.2 fF. The wiring
+       figure fell from 1,907 fF to 1,568 fF. Found in the review of the
+       drawn core and the model.
      - The extraction of the drawn core in its sign-off configuration, with
        its figure ``transconductor.wiring_fF``, in CI. The core layout note.
    * - DR15
@@ -196,8 +202,13 @@ The findings, their severity and their fixes are listed in the table below.
      - Each drawn finger is an instance of its own in the schematic, never
        a copy made with m, whose copies share one mismatch draw. Found in
        the review of the drawn core and the model.
-     - LVS of the drawn core, and the transconductor block bench on the
-       schematic and on the extracted netlist, as rows in CI.
+     - ``tests/test_placement.py`` in CI holds the drawn input fingers of
+       every pair to the schematic's instances, and the schematic reader's
+       tests hold each input device and main cascode at four fingers. LVS
+       merges parallel devices, so it would not see a return to single
+       devices. The transconductor block bench was run on the schematic and
+       on the extracted netlist at three corners (core layout note, outside
+       CI): the DC gain now agrees within 0.2 %.
    * - DR16
      - LVS cannot see placement. An attenuator drawn a, b, c, d or an input
        quad with its ABBA order broken passes every check.
