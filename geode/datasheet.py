@@ -21,7 +21,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from geode import plots
+from geode import netlist, plots
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -899,68 +899,34 @@ def core_box(path):
     return (right - left) * scale, (top - bottom) * scale
 
 
-def read_subcircuits(path, found=None):
-    """{name: (default parameters, element lines)} of a SPICE file and its includes."""
-    found = {} if found is None else found
-    path = Path(path)
-    current = None
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".include":
-            read_subcircuits(path.parent / words[1].strip('"'), found)
-        elif keyword == ".subckt":
-            split = words.index("params:") if "params:" in words else len(words)
-            defaults = dict(word.split("=", 1) for word in words[split + 1:])
-            current = found[words[1].lower()] = ({key: spice_number(value) for key, value in defaults.items()}, [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            current[1].append(words)
-    return found
-
-
-def evaluate(text, parameters):
-    expression = text.strip().removeprefix("{").removesuffix("}")
-    if not re.fullmatch(r"[\w.+\-*/() ]+", expression) or "__" in expression:
-        raise InputError(f"cannot evaluate {text!r}")
-    try:
-        return float(eval(expression, {"__builtins__": {}}, dict(parameters)))
-    except (NameError, SyntaxError, ZeroDivisionError) as error:
-        raise InputError(f"cannot evaluate {text!r}: {error}") from None
-
-
 def device_area(subcircuits, name, parameters=None):
     """Area of the MOS devices under a subcircuit, gate plus drain and source, in um2."""
     if name not in subcircuits:
         raise InputError(f"no subcircuit {name}")
-    defaults, lines = subcircuits[name]
-    values = dict(defaults) | (parameters or {})
+    subcircuit = subcircuits[name]
+    values = dict(subcircuit.defaults) | {key: str(value) for key, value in (parameters or {}).items()}
     total = 0.0
-    for words in lines:
-        if not words[0].lower().startswith("x"):
-            continue
-        settings = dict(word.split("=", 1) for word in words if "=" in word)
-        model = [word for word in words if "=" not in word][-1].lower()
-        if re.search(r"__[np]fet_", model):
-            width, length = evaluate(settings["W"], values), evaluate(settings["L"], values)
-            total += width * length + evaluate(settings["ad"], values) + evaluate(settings["as"], values)
-        elif "__cap_mim" not in model:
-            total += device_area(subcircuits, model, {key: evaluate(value, values) for key, value in settings.items()})
+    try:
+        for instance, words in subcircuit.lines:
+            model = [word for word in words if "=" not in word][-1]
+            settings = netlist.assignments([word for word in words if "=" in word], f"{name}.{instance}")
+            if netlist.PRIMITIVES.get(model) in ("nfet_01v8", "pfet_01v8"):
+                total += sum(netlist.evaluate(settings[key], values) for key in ("ad", "as"))
+                total += netlist.evaluate(settings["w"], values) * netlist.evaluate(settings["l"], values)
+            elif model not in netlist.PRIMITIVES:
+                total += device_area(subcircuits, model, netlist.instance_values(subcircuit, instance, parameters))
+    except (KeyError, ValueError) as error:
+        raise InputError(f"{name}: {error}") from None
     return total
 
 
 def mim_units(subcircuits, name):
     """Side lengths of the MIM units of a subcircuit, in um."""
-    units = []
-    for words in subcircuits[name][1]:
-        model = [word for word in words if "=" not in word][-1].lower()
-        if "__cap_mim" in model:
-            settings = dict(word.split("=", 1) for word in words if "=" in word)
-            units.append((spice_number(settings["W"]), spice_number(settings["L"])))
+    try:
+        units = [(device.w_um, device.l_um) for device in netlist.devices(subcircuits[name])
+                 if device.kind == "cap_mim_m3_1"]
+    except (KeyError, ValueError) as error:
+        raise InputError(f"{name}: {error}") from None
     if not units:
         raise InputError(f"{name} holds no MIM unit")
     return units
@@ -985,9 +951,10 @@ class Area:
 
 def estimate_area(width_um, height_um):
     """Drawn core and estimated blocks; the overhead is the drawn core's over its devices."""
-    subcircuits = read_subcircuits(ROOT / "ip" / "geode_lowpass.spice")
-    for extra in ("main_ota", "attenuator", "unit_pair"):
-        read_subcircuits(ROOT / "ip" / f"{extra}.spice", subcircuits)
+    try:
+        subcircuits = netlist.read_subcircuits(ROOT / "ip")
+    except ValueError as error:
+        raise InputError(str(error)) from None
     core = width_um * height_um
     device_core = device_area(subcircuits, "transconductor")
     overhead = core / device_core

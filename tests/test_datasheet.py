@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from geode import datasheet
+from geode import datasheet, netlist
 
 CORNERS = datasheet.CORNERS
 
@@ -575,9 +575,24 @@ def test_device_area_follows_parameters(tmp_path):
         "x1 A B pair area=200\n"
         "x2 A B pair\n"
         ".ends top\n")
-    cells = datasheet.read_subcircuits(tmp_path / "cells.spice")
+    cells = netlist.read_subcircuits(tmp_path)
     assert datasheet.device_area(cells, "pair") == pytest.approx(50 + 2 * 3.625)
     assert datasheet.device_area(cells, "top") == pytest.approx(200 + 2 * 14.5 + 50 + 2 * 3.625)
+
+
+def test_device_area_fails_on_a_missing_junction_or_cell(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt pair A B\n"
+        "xa A B 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 ad=0.58\n"
+        ".ends pair\n"
+        ".subckt top A B\n"
+        "x1 A B other\n"
+        ".ends top\n")
+    cells = netlist.read_subcircuits(tmp_path)
+    with pytest.raises(datasheet.InputError, match="pair"):
+        datasheet.device_area(cells, "pair")
+    with pytest.raises(datasheet.InputError, match="no subcircuit other"):
+        datasheet.device_area(cells, "top")
 
 
 # ----------------------------------------------------------------------------
