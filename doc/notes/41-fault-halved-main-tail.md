@@ -6,22 +6,23 @@ The main OTA's tail mirrors the local bias line NB one to one, with the same W=2
 
 ## 41.2 Runs
 
-The patch was applied to a clone of commit 4caa5a4 and the core redrawn with `make layout`. The model's figures come from `signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80` in that clone, which also runs the transistor-level filter's ac response. On a copy of commit 0147cbe with the same patch, `signoff extract signoff/transconductor.toml transconductor` matched the patched layout against the patched schematic, and `signoff sim signoff/geode_lowpass.toml ac --corner tt_27c_1v80` gave the same 42.25 Hz. The clean figures are those of the sign-off run's model bench on commit 4caa5a4, unpatched.
+The patch was applied to an export of the revision that carries the drawn fingers as instances and the model's Gm from the cells, and the core was redrawn with `make layout`. The fault's figures come from `signoff sim signoff/geode_lowpass.toml ac model --corner tt_27c_1v80 -j 2` in that copy, and the clean figures from the model run of `make model-sweep` on the unpatched revision. The model's Gm is a1 a2 gm_main from its cell runs, so none of the fault's figures below reaches the model through the extracted core.
 
 The table below compares the clean and the patched design at tt_27c_1v80.
 
 | figure | clean | fault | ratio |
 |---|---|---|---|
 | main pair tail current, model's block run (nA) | 20.25 | 8.66 | 0.428 |
-| main pair gm, model's block run (nS) | 282.2 | 122.4 | 0.434 |
-| attenuator ratios a1, a2 | 0.3321, 0.3322 | 0.3321, 0.3322 | 1.000 |
+| main pair gm, model's block run (nS) | 282.1 | 122.4 | 0.434 |
+| attenuator ratios a1, a2 from the unit pairs | 0.3322, 0.3323 | 0.3322, 0.3323 | 1.000 |
 | model Gm, a1 a2 gm_main (nS) | 31.13 | 13.50 | 0.434 |
 | extracted core Gm (nS) | 31.14 | 13.49 | 0.433 |
-| model cutoff (Hz) | 96.94 | 41.98 | 0.433 |
-| transistor-level cutoff (Hz) | 97.91 | 42.25 | 0.432 |
-| cutoff_error_pct | 0.98 | 0.64 | |
+| model cutoff (Hz) | 96.93 | 42.03 | 0.434 |
+| transistor-level cutoff (Hz) | 97.88 | 42.24 | 0.432 |
+| cutoff_error_pct | 0.97 | 0.49 | |
+| cell_gm_error_pct | 0.015 | 0.123 | |
 
-The cutoff leaves 80 Hz to 120 Hz, so the `spec:cutoff` row fails, and the model follows the fault: its Gm and its cutoff fall by the same factor as the transistors' cutoff, within 0.3 %. The attenuators are untouched, so the whole change comes through the main pair's gm.
+The cutoff leaves 80 Hz to 120 Hz, so the `spec:cutoff` row fails, and the model follows the fault: its Gm and its cutoff fall by the same factor as the transistors' cutoff, within 0.5 %. The attenuators are untouched, so the whole change comes through the main pair's gm. The agreement improves under the fault because the core's excess phase, which makes the model read about 1 % low (note 52), matters less at 42 Hz.
 
 ## 41.3 Why not exactly one half
 
