@@ -52,3 +52,15 @@ The model's transconductor deck prints the phase of Gm at 100 Hz from its input-
 An AC sweep of the same extracted core at tt (a copy of the model's transconductor deck of that corner, its analyses replaced by `ac dec 20 1 100k` of i(vout)) gave 12.9 us from 1 Hz to 1 kHz, and the model's cutoff with that measured complex Gm in place of a pure delay is the same to 0.001 %. Part of what is left comes from the filter bench's grid. Its ac analysis has 40 points a decade and interpolates the crossing linearly, and the filter deck of each corner (filter/run.sp in the run folder), rerun with `ngspice -b` at 400 points a decade, moves the transistor cutoff by +0.039 % at tt, −0.008 % at ss and +0.103 % at ff. Against those finer cutoffs the delayed model lies 0.13 %, 0.18 % and 0.10 % high. That remainder was not traced further.
 
 The delay is kept out of the model's cutoff on purpose. It is measured on the extracted core, and the model's cutoff must rest on the cells alone for the agreement row to mean anything. A delay predicted from the cells would need AC runs of the unit pair and the main OTA, which the block runs do not make.
+
+## 52.4 With the drawn fingers in the schematics
+
+The runs above were made while the schematics still held the input devices and main cascodes as single devices. With each drawn finger an instance of its own, the unit pairs and the main OTA that the model characterises are the devices of the extracted core, and the cells' Gm meets the core's within 0.05 %. The figures of the model run of `make model-sweep` on that revision (`signoff sim signoff/geode_lowpass.toml model --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 -j 3 --out build/model`) are listed below.
+
+| corner | Gm from the cells (nS) | core Gm (nS) | cell_gm_error_pct | cutoff_error_pct | core_delay_us | delayed_cutoff_error_pct | core_surface_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 31.131 | 31.136 | 0.015 | 0.969 | 12.53 | 0.112 | 1.44 |
+| ss_0c_1v62 | 31.017 | 31.017 | 0.001 | 1.000 | 14.06 | 0.079 | 2.84 |
+| ff_70c_1v98 | 31.329 | 31.344 | 0.046 | 0.959 | 11.25 | 0.143 | 0.18 |
+
+The cutoff now reads 0.96 % to 1.00 % low, and the delay of the core's Gm accounts for all but 0.08 % to 0.14 % of it. The surface row at ss stands at 2.84 % against its 3 % bound, set by the 1.4 V level that the 1 % amplitude of that corner just reaches.
