@@ -48,6 +48,8 @@ LABELS = {
     "dynamic_range":        "dynamic range, 1 % THD amplitude against noise",
     "output_steps":         "output steps on an ECG-like record",
     "power_up":             "settling after power-up",
+    "cell_gm_error":        "model Gm from the cells against the extracted core's",
+    "core_surface_error":   "model core current against the extracted core's, over the 1 % THD reach",
     "transconductance":     "transconductor Gm, drawn core alone",
     "dc_gain":              "transconductor DC gain, drawn core alone",
 }
