@@ -2,7 +2,7 @@
 
 Geode-lowpass is a second-order Butterworth gm-C low-pass filter with a 100 Hz cutoff on SKY130, drawing about 1.2 uA from 1.8 V. It is the anti-alias stage of a wearable ECG and EEG front end and runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The filter is pseudo-differential: two matched single-ended biquads share one bias tree and drive the outputs through source followers. Each biquad holds two reduced-gm transconductors in unity feedback with C1 = 2 C2 (72 pF and 36 pF of cap_mim_m3_1). A transconductor is two cascaded one-third attenuators of four unit pairs each, followed by a weak-inversion main pair with drain cascodes, so its Gm is one ninth of a unit pair's. Every device is nfet_01v8 or pfet_01v8, and the cutoff scales with the reference current sunk from IREF (20 nA at 27 °C, PTAT, for 100 Hz).
 
-On a fresh clone, with the PDK under `$PDK_ROOT`, ngspice and `signoff` installed, these two commands do all the set-up and run the design. The first installs the pinned Python packages of `requirements.txt` and prints the filter's figures at the typical corner, and the second builds everything from source, runs the pytest cases and the whole sign-off, and prints the pending list.
+On a fresh clone, with the PDK under `$PDK_ROOT`, ngspice and `signoff` installed, these two commands do all the set-up and run the design. The first installs the pinned Python packages of `requirements.txt`, builds the sizing tables and the core's GDS, and prints the filter's figures at the typical corner. The second builds whatever is missing, runs the pytest cases and the whole sign-off, and prints the pending list. `.ci/run` runs the same two commands in this order.
 
 ```
 make sim
@@ -30,41 +30,43 @@ One side is drawn below. The other side is identical and shares the bias tree an
 
 ## 2. Results
 
-The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in `.ci/run` on a clean clone of this revision (build/signoff/geode_lowpass/spec/table.md). The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last two rows are the project's own.
+The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in the working tree (build/signoff/geode_lowpass/spec/values.csv), with the circuits, benches and layout of commit be107bd, which no later commit changes, and the clean-clone run of `.ci/run` named in section 4 printed the same. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last four rows are the project's own.
 
 | row | limit | tt 27 °C 1.80 V | ss 0 °C 1.62 V | ff 70 °C 1.98 V | unit |
 |---|---|---|---|---|---|
-| cutoff | 80 to 120 | 97.91 | 87.16 | 111.13 | Hz |
+| cutoff | 80 to 120 | 97.88 | 87.14 | 111.09 | Hz |
 | passband gain at 1 Hz | −0.5 to 0.5 | −0.086 | −0.090 | −0.082 | dB |
 | THD, 0.4 V peak differential, 25 Hz | at most 1 | 0.017 | 0.032 | 0.0056 | % |
-| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.5 | 142.9 | 173.1 | uVrms |
+| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.4 | 142.9 | 173.1 | uVrms |
 | offset sigma, 30 samples | at most 15 | 7.06 | | | mV |
 | cutoff at one tenth of IREF | 8 to 12 | 9.63 | 8.55 | 11.03 | Hz |
 | supply current | at most 2 | 1.172 | | | uA |
 | 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.3 | 43.4 | 39.0 | dB |
 | tracking error against an ideal Butterworth | at most 5 | 1.14 | | | % |
-| integrator phase margin | at least 60 | 89.5 | 89.5 | 89.4 | deg |
-| biquad loop phase margin | at least 55 | 65.3 | 65.3 | 65.3 | deg |
+| integrator phase margin | at least 60 | 89.5 | 89.5 | 89.5 | deg |
+| biquad loop phase margin | at least 55 | 65.3 | 65.4 | 65.3 | deg |
 | output steps on an ECG-like record, against an ideal 120 Hz response | at most 1.2 | 0.961 | 0.930 | 0.983 | ratio |
-| settling after a 10 ms supply ramp (from 0.4 V) and a 100 us ramp from 0 V | at most 10 | 2.30 | 3.41 | 0.93 | mV |
+| settling after a 10 ms supply ramp (from 0 V at tt and ss, from 0.4 V at ff) and a 100 us ramp from 0 V | at most 10 | 2.30 | 3.41 | 0.93 | mV |
+| model Gm from the cells against the extracted core's | at most 2 | 0.015 | 0.001 | 0.046 | % |
+| model core current against the extracted core's, over the 1 % THD reach | at most 3 | 1.44 | 2.84 | 0.18 | % |
 
-The drawn core alone meets its own row (`signoff run signoff/transconductor.toml`): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS. The datasheet, `doc/datasheet.rst`, carries the full table with the source and the run of every figure, the typical curves and the area.
+The drawn core alone meets its own rows (`signoff run signoff/transconductor.toml`, same tree): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS, and a DC gain of 545, 445 and 627 against the budget of at least 60. The datasheet, `doc/datasheet.rst`, carries the full table with the source and the run of every figure, the typical curves, the crossings and the area.
 
-The Python model (`geode/model.py`) takes its parameters at each corner from block simulations that its own command bench (`model`, `geode/model_bench.py`) makes through the sign-off's netlists, with the extracted core where it is drawn. The agreement and the dynamic range below were printed by that sign-off run, the 1 % THD amplitude and the Monte Carlo by `make model-sweep` on the same revision, and the checks by `make thd-amplitude`, `make mismatch` and the sign-off's offset row.
+The Python model (`geode/model.py`) holds the filter's equations: Gm = a1 a2 gm_main from the cells, ω0 and Q, the noise weights 4, 4/a1² and 1/(a1 a2)², a closed-form HD3 beside the numerical THD, and the dynamic range. It takes its parameters at each corner from block simulations that its own command bench (`model`, `geode/model_bench.py`) makes through the sign-off's netlists, with the extracted core where it is drawn, and every parameter is required. The agreement and the dynamic range below were printed by that sign-off run, the 1 % THD amplitude and the Monte Carlo by `make model-sweep`, and the checks by `make thd-amplitude`, `make mismatch` and the sign-off's offset row, all on the same circuits.
 
 | figure | tt | ss | ff | check |
 |---|---|---|---|---|
-| model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.98 % | 1.03 % | 0.95 % | |
-| 1 % THD amplitude at 25 Hz, V peak differential | 1.105 | 0.835 | above 1.2 | transistors give 0.92 % at 1.1 V and 2.73 % at 1.2 V at tt, 0.65 % at 0.8 V and 3.22 % at 1.0 V at ss, and 0.68 % at 1.2 V at ff |
-| dynamic range, at least 64 dB (stretch) | 74.1 | 72.4 | 73.9 (with 1.2 V) | |
-| Monte Carlo cutoff sigma, 100 runs, Hz | 1.88 | 1.85 | 1.85 | 1.81 Hz in 30 transistor samples at tt (schematic core, `make mismatch`) |
-| Monte Carlo offset sigma, 100 runs, mV | 6.19 | 6.28 | 6.07 | 7.06 mV in the sign-off's 30 samples at tt |
+| model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.97 % | 1.00 % | 0.96 % | the core's Gm lags by 11 us to 14 us, which raises the transistors' cutoff by about 1.1 % (note 52) |
+| 1 % THD amplitude at 25 Hz, V peak differential | 1.104 | 0.835 | above 1.2 (not reached) | transistors give 0.92 % at 1.1 V and 2.73 % at 1.2 V at tt, 0.65 % at 0.8 V and 3.22 % at 1.0 V at ss, and 0.68 % at 1.2 V at ff |
+| dynamic range, at least 64 dB (stretch) | 74.1 | 72.4 | at least 73.9 (taken at 1.2 V) | |
+| Monte Carlo cutoff sigma, 100 runs, Hz | 1.94 | 1.91 | 1.91 | 1.98 Hz in 30 transistor samples at tt (`make mismatch`) |
+| Monte Carlo offset sigma, 100 runs, mV | 6.58 | 6.69 | 6.44 | 7.06 mV, 6.86 mV and 7.18 mV in 30 transistor samples at tt, ss and ff (`make mismatch`; at tt the same samples as the sign-off's offset row) |
 
-The model's noise lies within 1 uVrms of the transistors' at every corner. At ff the model's THD stays under 1 % up to 1.2 V, the top of the specified amplitude range, so that corner's dynamic range is taken at 1.2 V and is a lower bound.
+The model's noise lies within 1 uVrms of the transistors' at every corner. At ff the model's THD stays under 1 % up to 1.2 V, the top of the amplitude range that the model characterises, so that corner's dynamic range is taken at 1.2 V and is a lower bound. The Monte Carlo figures moved from the last revision (6.18 mV at tt, for example) because the fingers are now drawn one by one, which changes the draws of a fixed seed, while the model's analytic offset sigma moved by under 0.1 % (6.778 mV to 6.782 mV at tt).
 
 ## 3. Drawn core
 
-One complete reduced-gm transconductor is drawn by `layout/transconductor.py` (gdstk) and checked as an analog block by `signoff run signoff/transconductor.toml`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layout, so every row bench of the filter simulates four copies of the extracted core. The bias tree, the capacitor array and the output buffer stay schematic. The core is 123.9 um by 96.3 um, 11,929 um² (`transconductor.area_um2`), and Magic extracts 1,907 fF of wiring capacitance.
+One complete reduced-gm transconductor is drawn by `layout/transconductor.py` (gdstk) and checked as an analog block by `signoff run signoff/transconductor.toml`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layout, so every row bench of the filter simulates four copies of the extracted core. The bias tree, the capacitor array and the output buffer stay schematic. The core is 123.9 um by 96.3 um, 11,929 um² (`transconductor.area_um2`), and Magic extracts 1,568 fF of wiring capacitance (note 42 gives the 339 fF that the damping capacitors' met4 plates added before they became straps).
 
 The matching pattern is listed below.
 
@@ -74,28 +76,28 @@ The matching pattern is listed below.
 | main pair | the same quad, with a dummy finger at each end of both rows, every terminal on VSS |
 | four unit pairs of an attenuator | one row in the order a, c, d, b, so the input-position pairs (a, b) and the feedback-position pairs (c, d) share the row's centroid |
 | load stacks of a pair | six W=0.5 L=20 strips a side under one gate line, diode side beside output side in the same orientation |
-| damping capacitors | one 20 um by 20 um cap_mim_m3_1 over each of the nine cells, whose wiring under it stays on li1, met1 and met2, so they take no area of their own |
+| damping capacitors | one 20 um by 20 um cap_mim_m3_1 over each of the nine cells, whose wiring under it stays on li1, met1 and met2, so they take no area of their own; the top plate is reached by one met4 strap over a single via3 column |
 
-The picture `doc/transconductor.png` is generated from the GDS by `layout/render.py` (`make picture`).
+The schematics write each drawn finger of the input pairs and the main cascodes as an instance of its own, so the schematic, LVS and the extraction simulate the same widths. `tests/test_placement.py` measures the pattern above from the built GDS (pair centroids within 0.1 um, the a, c, d, b order, the dummies on VSS, the fingers against the schematic's instances) and fails on copies with the order, a quad or the dummies broken. The picture `doc/transconductor.png` is generated from the GDS by `layout/render.py` (`make picture`).
 
 ## 4. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. `.ci/run` installs what it needs and calls `make build` and `make test` from a clean clone. A whole `.ci/run` of commit f7b983b, on a clean clone with an empty HOME, took 637 s on 8 cores, with the filter's rows on the extracted core and the model bench at three corners. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. The targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` and draws the core into `build/gds/` |
-| `make layout` | draws the core into `build/gds/transconductor.gds` |
+| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` and draws the core into `build/gds/` where its script has changed |
+| `make layout` | draws the core into `build/gds/transconductor.gds` every time |
 | `make picture` | renders `doc/transconductor.png` from the GDS |
 | `make tables` | rewrites the committed sizing tables in `sizing/tables/` |
 | `make sim` | ac and transient benches at tt_27c_1v80 |
 | `make test` | pytest, sign-off, pending list |
 | `make headroom` | unit-pair headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V |
-| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, outside CI |
-| `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, outside CI |
+| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, on the extracted core, into `build/crossings/` with its record `run.txt`, outside CI |
+| `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, on the extracted core, into `build/mismatch/` with its record, outside CI |
 | `make model-sweep` | the model's bench at tt, ss and ff, then its full THD-against-amplitude sweep and 100-run Monte Carlo into `build/model-sweep/` |
-| `make thd-amplitude` | the transistor-level THD bench at 0.4 V to 1.2 V peak differential at tt, ss and ff, outside CI |
-| `make datasheet` | regenerates `doc/datasheet.rst` and `doc/plots/` from the last `signoff run` of both configurations and the model sweep |
+| `make thd-amplitude` | the transistor-level THD bench at 0.4 V to 1.2 V peak differential at tt, ss and ff, into `build/thd-amplitude/` with its record, outside CI |
+| `make datasheet` | regenerates `doc/datasheet.rst` and `doc/plots/` from the last `signoff run` of both configurations, the model sweep and the three recorded runs above, and stops on a missing, unfinished or stale one |
 
 ## 5. Required tools
 
@@ -112,7 +114,7 @@ The folders of the repository are listed below.
 | `benches/` | row benches of the whole filter, and `benches/records/` with the generated ECG-like record and its generator |
 | `benches/blocks/` | block benches, with no locked row |
 | `sizing/` | the gm/ID sweep and its generated tables |
-| `geode/` | measurement code run after the thd, transient, loop and record benches, the model with its characterisation and command bench, its sweep, and the datasheet generator with its plots |
+| `geode/` | measurement code run after the thd, transient, loop and record benches; the model's equations (`model.py`) with its parameter set, numerics, large-signal core, mismatch sums and schematic reader in files of their own, its characterisation, command bench and sweep (`model_sweep.py`); and the datasheet generator with its plots |
 | `benches/model/` | deck templates that the model's command bench fills in and runs at each corner |
 | `doc/datasheet.rst`, `doc/plots/` | the generated datasheet and its curves |
 | `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
