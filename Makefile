@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/geode_lowpass.toml
 TYPICAL := tt_27c_1v80
+GDS     := build/gds/transconductor.gds
 
 .PHONY: all build tables sim test pytest signoff pending headroom clean
 
@@ -44,8 +45,6 @@ tables: $(PACKAGES)
 # `make layout` always draws, as the planted faults' builds need.  The other
 # targets take the GDS as a file, remade only when its script changes, so
 # that no target rewrites it under a run that is reading it.
-
-GDS := build/gds/transconductor.gds
 
 layout: $(PACKAGES)
 	$(PYTHON) layout/transconductor.py --out $(GDS)
