@@ -30,7 +30,7 @@ One side is drawn below. The other side is identical and shares the bias tree an
 
 ## 2. Results
 
-The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in the working tree (build/signoff/geode_lowpass/spec/values.csv), with the circuits, benches and layout of commit be107bd, which no later commit changes, and the clean-clone run of `.ci/run` named in section 4 printed the same. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last four rows are the project's own.
+The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in the working tree (build/signoff/geode_lowpass/spec/values.csv), with the circuits, benches and layout of commit be107bd, which no later commit changes, and the clean-clone run of `.ci/run` named in section 4 printed the same values to every digit. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last four rows are the project's own.
 
 | row | limit | tt 27 °C 1.80 V | ss 0 °C 1.62 V | ff 70 °C 1.98 V | unit |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The schematics write each drawn finger of the input pairs and the main cascodes 
 
 ## 4. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. A whole `.ci/run` of commit b275cd3, on a clean clone with an empty HOME, took 852 s on 8 cores: 371 pytest cases passed and both configurations ended SIGNOFF PASS, with the figures of section 2. The targets are listed below.
 
 | target | what it does |
 |---|---|
