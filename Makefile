@@ -49,7 +49,7 @@ tables: $(PACKAGES)
 layout: $(PACKAGES)
 	$(PYTHON) layout/transconductor.py --out $(GDS)
 
-$(GDS): layout/transconductor.py $(PACKAGES)
+$(GDS): layout/transconductor.py layout/drawing.py $(PACKAGES)
 	$(PYTHON) layout/transconductor.py --out $@
 
 picture: $(GDS)

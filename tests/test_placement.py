@@ -305,7 +305,8 @@ def patched_core(tmp_path, patch):
     """GDS of the layout script with one of the cases' patches applied."""
     copy = tmp_path / "project"
     (copy / "layout").mkdir(parents=True)
-    shutil.copy(ROOT / "layout" / "transconductor.py", copy / "layout")
+    for script in ("drawing.py", "transconductor.py"):
+        shutil.copy(ROOT / "layout" / script, copy / "layout")
     subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)], cwd=copy,
                    check=True, capture_output=True, text=True)
     subprocess.run([sys.executable, "layout/transconductor.py", "--out", "core.gds"], cwd=copy,
