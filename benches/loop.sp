@@ -7,6 +7,7 @@ Geode-lowpass loop gains
 .include ../ip/cap_array.spice
 .include ../ip/bias_tree.spice
 .include ../ip/output_buffer.spice
+.include ../ip/buffer_wells.spice
 
 .param vcm  = 1.0
 .param iref = 20n
@@ -57,7 +58,8 @@ Cb1   LOOPB1 TESTB 1
 Vtb   TESTB VSS    dc 0 ac 1
 
 * followers and rated load
-xbuffer VDD VSS OUTFA OUTFB OUTP OUTN IBUF output_buffer
+xbuffer VDD VSS OUTFA OUTFB OUTP OUTN IBUF VSS output_buffer
+xwells  VDD OUTP OUTN buffer_wells
 Clp   OUTP  VSS   10p
 Cln   OUTN  VSS   10p
 

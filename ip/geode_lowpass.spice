@@ -5,6 +5,7 @@
 .include biquad.spice
 .include bias_tree.spice
 .include output_buffer.spice
+.include buffer_wells.spice
 
 .subckt geode_lowpass VDD VSS INP INN OUTP OUTN IREF
 
@@ -15,6 +16,8 @@ xbias    VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS bias_tree
 xsidep   VDD VSS INP OUTFP IB1 IB2 PCAS biquad
 xsiden   VDD VSS INN OUTFN IB3 IB4 PCAS biquad
 
-xbuffer  VDD VSS OUTFP OUTFN OUTP OUTN IBUF output_buffer
+* output followers, powered up until the IP has its PD pin
+xbuffer  VDD VSS OUTFP OUTFN OUTP OUTN IBUF VSS output_buffer
+xwells   VDD OUTP OUTN buffer_wells
 
 .ends geode_lowpass

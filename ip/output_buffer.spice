@@ -2,46 +2,31 @@
 * output_buffer.spice   Isolated-well source followers driving the outputs
 * ============================================================================
 
-.subckt output_buffer VDD VSS INP INN OUTP OUTN IB
+.subckt output_buffer VDD VSS INP INN OUTP OUTN IB PD
 
 * followers, body on source in their own p-well
 * 40 nA at 40 nA/sq, VGS 0.46 V, 64 um2 for offset and flicker noise
-xfp   VDD   INP   OUTP  OUTP  sky130_fd_pr__nfet_01v8 L=8 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfn   VDD   INN   OUTN  OUTN  sky130_fd_pr__nfet_01v8 L=8 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfp   DP    INP   OUTP  OUTP  sky130_fd_pr__nfet_01v8 L=8    W=8    ad=2.88  as=2.88  pd=16.72 ps=16.72
+xfn   DN    INN   OUTN  OUTN  sky130_fd_pr__nfet_01v8 L=8    W=8    ad=2.88  as=2.88  pd=16.72 ps=16.72
 
-* p-well to deep n-well junctions, 12 um x 13 um around each follower and its tap
-dwp   OUTP  VDD   pw2dn area=156 pj=50
-dwn   OUTN  VDD   pw2dn area=156 pj=50
+* drain switches, on while PD is low
+* 0.71 mV drop at 40 nA at tt, 0.50 pA off across 1.98 V at ff, 70 C
+xpdp  DP    PD    VDD   VDD   sky130_fd_pr__pfet_01v8 L=1    W=1    ad=0.36  as=0.36  pd=2.72  ps=2.72
+xpdn  DN    PD    VDD   VDD   sky130_fd_pr__pfet_01v8 L=1    W=1    ad=0.36  as=0.36  pd=2.72  ps=2.72
 
-* The kit's combined card of sky130_fd_pr__model__parasitic__diode_pw2dn gives
-* rs = 900e-12 against an area in um2 (as its cj and js need), which leaves
-* about 6 pOhm in the matrix and puts numerical steps of tens of mV on the
-* outputs.  This card repeats the combined card with rs = 900, the value in
-* the kit's ngspice card of the same device, so 5.8 Ohm at 156 um2.
-.model pw2dn d
-+ level = 3                   tlevc = 1                 area  = 1e12
-+ cj    = {sw_pw_dnw_cj*1e-12}                          mj    = 0.33982   pb    = 0.58758
-+ cjsw  = {3.743e-010*1e-6*sw_func_pw_dnw_cj}           mjsw  = 0.23357   php   = 0.5348
-+ cta   = 0.0016157           ctp   = 0.0008            tpb   = 0.0025003 tphp  = 0.001675
-+ js    = 1.4693e-017         jsw   = 7.41e-018         n     = 1.0791
-+ rs    = 900                 ik    = {2.08e-009/1e-12} ikr   = {0/1e-12}
-+ bv    = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}         ibv   = 0.00106
-+ trs   = 0                   eg    = 1.17              xti   = 3.0       tref  = 30
-+ tcv   = 0                   gap1  = 0.000473          gap2  = 1110
-+ ttt1  = 0                   ttt2  = 0                 tm1   = 0         tm2   = 0
-+ lm    = 0                   lp    = 0                 wm    = 0         wp    = 0
-+ xm    = 0                   xoi   = 10000             xom   = 10000     xp    = 0
-+ xw    = 0
+* output pull-downs, off while PD is low
+* L = 8 keeps each output's leak to VSS at 0.43 pA at ff, 70 C.  In
+* power-down only the open switch's leakage reaches the output, which
+* rests at VSS.
+xclp  OUTP  PD    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=0.42 ad=0.168 as=0.168 pd=1.64  ps=1.64
+xcln  OUTN  PD    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=0.42 ad=0.168 as=0.168 pd=1.64  ps=1.64
 
 * sink mirror, 1:2 in units
 * 20 nA a unit at 40 nA/sq, VGS 0.46 V
-xd    IB    IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp0  OUTP  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp1  OUTP  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn0  OUTN  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1  OUTN  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wiring
-cwib  IB    VSS   2f
+xd    IB    IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=4    ad=1.6   as=1.6   pd=8.8   ps=8.8
+xsp0  OUTP  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=4    ad=1.6   as=1.6   pd=8.8   ps=8.8
+xsp1  OUTP  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=4    ad=1.6   as=1.6   pd=8.8   ps=8.8
+xsn0  OUTN  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=4    ad=1.6   as=1.6   pd=8.8   ps=8.8
+xsn1  OUTN  IB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=8    W=4    ad=1.6   as=1.6   pd=8.8   ps=8.8
 
 .ends output_buffer

@@ -59,7 +59,7 @@ def test_every_device_is_counted_once():
     assert sum(group.count for group in cells["unit_pair_50"].values()) == 27
     assert sum(group.count for group in cells["main_ota"].values()) == 46
     assert sum(group.count for group in cells["bias_tree"].values()) == 62
-    assert sum(group.count for group in cells["output_buffer"].values()) == 7
+    assert sum(group.count for group in cells["output_buffer"].values()) == 11
 
 
 # ----------------------------------------------------------------------------

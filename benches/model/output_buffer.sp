@@ -40,7 +40,9 @@ Ep    EP    CM    VD    0    0.5
 En    INN   CM    VD    0    -0.5
 Vip   INP   EP    dc 0 ac 1
 
-xbuf  VDD VSS INP INN OUTP OUTN IBUF output_buffer
+* powered up, with its p-well junctions beside it
+xbuf  VDD VSS INP INN OUTP OUTN IBUF VSS output_buffer
+xwells VDD OUTP OUTN buffer_wells
 
 * rated load
 Clp   OUTP  VSS   10p
