@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/geode_lowpass.toml
 TYPICAL := tt_27c_1v80
-GDS     := build/gds/transconductor.gds
+DRAWN   := transconductor cap_array output_buffer
+GDS     := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all build tables sim test pytest signoff pending headroom clean
 
@@ -38,7 +39,8 @@ build/tables/nfet_01v8.csv: sizing/sweep.py $(PACKAGES)
 tables: $(PACKAGES)
 	$(PYTHON) sizing/sweep.py --out sizing/tables
 
-# The GDS of the drawn core is built here and never committed, only its picture.
+# The GDS of every drawn block is built here and never committed, only its
+# picture.  Each block has a script of its own, layout/BLOCK.py.
 
 .PHONY: layout picture
 
@@ -47,20 +49,24 @@ tables: $(PACKAGES)
 # that no target rewrites it under a run that is reading it.
 
 layout: $(PACKAGES)
-	$(PYTHON) layout/transconductor.py --out $(GDS)
+	@for block in $(DRAWN); do \
+	    $(PYTHON) layout/$$block.py --out build/gds/$$block.gds || exit 1; \
+	done
 
-$(GDS): layout/transconductor.py layout/drawing.py $(PACKAGES)
-	$(PYTHON) layout/transconductor.py --out $@
+$(GDS): build/gds/%.gds: layout/%.py layout/drawing.py $(PACKAGES)
+	$(PYTHON) layout/$*.py --out $@
 
 picture: $(GDS)
-	$(PYTHON) layout/render.py --gds $(GDS) --out doc/transconductor.png
+	@for block in $(DRAWN); do \
+	    $(PYTHON) layout/render.py --gds build/gds/$$block.gds --out doc/$$block.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Main job: the filter at the typical corner
 # ----------------------------------------------------------------------------
 
-# The filter simulates the extracted core, so every target that runs a bench
-# of the filter's configuration builds the core's GDS first.
+# The filter simulates the extracted blocks, so every target that runs a
+# bench of the filter's configuration builds their GDS first.
 
 sim: build
 	$(SIGNOFF) sim $(MAIN) ac --corner $(TYPICAL)
@@ -186,12 +192,13 @@ thd-amplitude: build
 	$(call record_end,build/thd-amplitude)
 
 # The datasheet is generated from the last whole `signoff run` of the filter
-# and the core, the model sweep and the three recorded runs above.  It runs
-# none of them, and stops with the name of the first one that is missing.
+# and of every drawn block, the model sweep and the three recorded runs
+# above.  It runs none of them, and stops with the name of the first one
+# that is missing.
 
 datasheet: $(GDS)
 	$(PYTHON) -m geode.datasheet --signoff build/signoff/geode_lowpass \
-	    --core build/signoff/transconductor --model build/model-sweep \
+	    --blocks build/signoff --gds build/gds --pictures doc --model build/model-sweep \
 	    --mismatch build/mismatch --crossings build/crossings \
 	    --thd-amplitude build/thd-amplitude --out doc/datasheet.rst
 
