@@ -118,12 +118,10 @@ record_start = rm -rf $(1) && mkdir -p $(1) && \
 record_sim   = $(SIGNOFF) sim $(2) && echo "run signoff sim $(2)" >> $(1)/run.txt
 record_end   = echo "complete" >> $(1)/run.txt
 
-# The cap_array deck has no supply, and signoff sim refuses a deck that never
-# reads {vdd} over corners of two supplies, so it runs one crossing at a time.
-
 CROSSINGS := ss_0c_1v98_high ff_70c_1v62_low ss_0c_1v62_low ff_70c_1v98_high \
              fs_0c_1v62_nom sf_70c_1v98_nom tt_0c_1v98_nom tt_70c_1v62_nom
-BLOCKS    := unit_pair headroom attenuator transconductor bias_tree output_buffer
+BLOCKS    := unit_pair headroom attenuator transconductor bias_tree output_buffer cap_array
+JOBS      ?= 2
 comma     := ,
 space     := $(empty) $(empty)
 
@@ -132,11 +130,7 @@ space     := $(empty) $(empty)
 crossings: $(GDS)
 	$(call record_start,build/crossings)
 	$(call record_sim,build/crossings,crossings/crossings.toml $(BLOCKS) ac ac_tenth \
-	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 --out build/crossings/blocks)
-	@for corner in $(CROSSINGS); do \
-	    $(call record_sim,build/crossings,crossings/crossings.toml cap_array --corner $$corner \
-	        -j 2 --out build/crossings/cap_array/$$corner) || exit 1; \
-	done
+	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out build/crossings/blocks)
 	$(call record_end,build/crossings)
 
 # A shorter trial of either run can be made with, for example,
@@ -148,15 +142,15 @@ MISMATCH_SAMPLES := 30
 mismatch: $(GDS)
 	$(call record_start,build/mismatch)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml ac --corner $(TYPICAL) \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/cutoff_tt)
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/cutoff_tt)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml ac_tenth --corner $(TYPICAL) \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/cutoff_tenth_tt)
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/cutoff_tenth_tt)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner $(TYPICAL) \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_tt)
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/offset_tt)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner ss_0c_1v62 \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss)
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/offset_ss)
 	$(call record_sim,build/mismatch,crossings/mismatch.toml offset --corner ff_70c_1v98 \
-	    --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ff)
+	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/offset_ff)
 	$(call record_end,build/mismatch)
 
 # The model's parameters come from its own block runs at each corner, so the
@@ -179,7 +173,7 @@ model-sweep: build
 
 THD_AMPLITUDES := 0.4,0.6,0.8,1.0,1.1,1.2
 THD_RUN        := $(MAIN) thd --corner $(MODEL_CORNERS) --at amplitude=$(THD_AMPLITUDES) \
-                  -j 2 --out build/thd-amplitude/thd
+                  -j $(JOBS) --out build/thd-amplitude/thd
 THD_POINTS     := $(words $(foreach corner,$(subst $(comma),$(space),$(MODEL_CORNERS)), \
                       $(subst $(comma),$(space),$(THD_AMPLITUDES))))
 

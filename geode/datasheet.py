@@ -52,6 +52,8 @@ LABELS = {
     "core_surface_error":   "model core current against the extracted core's, over the 1 % THD reach",
     "transconductance":     "transconductor Gm, drawn core alone",
     "dc_gain":              "transconductor DC gain, drawn core alone",
+    "capacitor_ratio":      "C1 over C2, drawn capacitor array alone",
+    "follower_gain":        "follower gain, drawn output buffer alone",
 }
 
 PINS = {
@@ -95,10 +97,14 @@ SAME_SIGMA_TOLERANCE = 1e-3
 # they must agree before the sweep's flag can mark the former as a bound.
 SAME_RANGE_TOLERANCE_DB = 0.05
 
-# Each capacitor unit takes its plate, the met3 enclosure of capm (capm.3)
-# on both sides and the spacing of separate met3 bottom plates (capm.2b).
-MET3_ENCLOSURE_UM   = 0.14
-BOTTOM_PLATE_GAP_UM = 1.2
+# Drawn blocks: run key, cell, name in the documents, copies in the filter.
+# Each has its configuration signoff/CELL.toml, its sign-off run in a folder
+# of its name, its GDS build/gds/CELL.gds and its picture doc/CELL.png.
+DRAWN = (
+    ("B", "transconductor", "transconductor core", 4),
+    ("G", "cap_array",      "capacitor array",     2),
+    ("H", "output_buffer",  "output buffer",       1),
+)
 
 PLOTS = {"response": "response.png", "noise": "noise.png", "thd": "thd.png", "monte_carlo": "monte_carlo.png"}
 
@@ -352,13 +358,16 @@ def read_pending(path, name):
     return rows
 
 
+SOURCE_NAMES = {"transconductor": "core", "cap_array": "capacitor array", "output_buffer": "output buffer"}
+
+
 def cell_sources(text):
     """'extracted core, other blocks schematic' and the like, from a run's cells.spice."""
     extracted = re.findall(r"(?m)^\* (\w+), extracted by ", text)
     schematic = [name for name, defined in re.findall(r"(?m)^\* (\w+)\s*\n\.subckt (\w+)", text) if name == defined]
     if not extracted and not schematic:
         raise InputError("the bench's cells.spice names no cell")
-    names = ", ".join("core" if name == "transconductor" else name for name in extracted)
+    names = ", ".join(SOURCE_NAMES.get(name, name) for name in extracted)
     if extracted and schematic:
         return f"extracted {names}, other blocks schematic"
     return f"extracted {names}" if extracted else "schematic"
@@ -887,18 +896,33 @@ def fixture(path):
     }
 
 
-def core_box(path):
-    """Width and height of the transconductor cell in a GDS, in um."""
+def cell_box(path, name):
+    """Width and height of a top cell in a GDS, in um."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path} is missing (made by `make layout`)")
     library = gdstk.read_gds(str(path))
-    cells = [cell for cell in library.top_level() if cell.name == "transconductor"]
+    cells = [cell for cell in library.top_level() if cell.name == name]
     if len(cells) != 1 or cells[0].bounding_box() is None:
-        raise InputError(f"{path} holds no drawn top cell transconductor")
+        raise InputError(f"{path} holds no drawn top cell {name}")
     (left, bottom), (right, top) = cells[0].bounding_box()
     scale = library.unit / 1e-6
     return (right - left) * scale, (top - bottom) * scale
+
+
+def signoff_area(folder, name):
+    """The cell's area from the LVS of its sign-off run, in um2."""
+    report = Path(folder) / "report.json"
+    figure = f"{name}.area_um2"
+    try:
+        area = json.loads(report.read_text())["figures"][figure]
+    except OSError:
+        raise InputError(f"{report} is missing") from None
+    except (ValueError, KeyError, TypeError):
+        raise InputError(f"{report} gives no {figure}") from None
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise InputError(f"{report} gives {figure} = {area!r}")
+    return float(area)
 
 
 def device_area(subcircuits, name, parameters=None):
@@ -922,52 +946,27 @@ def device_area(subcircuits, name, parameters=None):
     return total
 
 
-def mim_units(subcircuits, name):
-    """Side lengths of the MIM units of a subcircuit, in um."""
-    try:
-        units = [(device.w_um, device.l_um) for device in netlist.devices(subcircuits[name])
-                 if device.kind == "cap_mim_m3_1"]
-    except (KeyError, ValueError) as error:
-        raise InputError(f"{name}: {error}") from None
-    if not units:
-        raise InputError(f"{name} holds no MIM unit")
-    return units
-
-
 @dataclasses.dataclass
-class Area:
-    core_um2: float
-    cores: int
-    device_core_um2: float
-    overhead: float
-    capacitors_um2: float
-    bias_tree_um2: float
-    buffer_um2: float
-    unit_pitch_um: float
-    units: int
-
-    @property
-    def total_um2(self):
-        return self.cores * self.core_um2 + self.capacitors_um2 + self.bias_tree_um2 + self.buffer_um2
+class Block:
+    key: str
+    cell: str
+    label: str
+    copies: int
+    width_um: float
+    height_um: float
+    area_um2: float
+    picture: Path
 
 
-def estimate_area(width_um, height_um):
-    """Drawn core and estimated blocks; the overhead is the drawn core's over its devices."""
+def bias_tree_estimate(core):
+    """Area of the bias tree, still a schematic: its devices times the drawn core's
+    bounding box over the core's own device area.  Returns the area and the factor."""
     try:
         subcircuits = netlist.read_subcircuits(ROOT / "ip")
     except ValueError as error:
         raise InputError(str(error)) from None
-    core = width_um * height_um
-    device_core = device_area(subcircuits, "transconductor")
-    overhead = core / device_core
-    units = mim_units(subcircuits, "cap_array")
-    sides = {side for unit in units for side in unit}
-    if len(sides) != 1:
-        raise InputError("the capacitor units are not identical squares")
-    pitch = sides.pop() + 2 * MET3_ENCLOSURE_UM + BOTTOM_PLATE_GAP_UM
-    return Area(core, 4, device_core, overhead, 2 * len(units) * pitch ** 2,
-                overhead * device_area(subcircuits, "bias_tree"),
-                overhead * device_area(subcircuits, "output_buffer"), pitch, 2 * len(units))
+    overhead = core.width_um * core.height_um / device_area(subcircuits, "transconductor")
+    return overhead * device_area(subcircuits, "bias_tree"), overhead
 
 
 # ----------------------------------------------------------------------------
@@ -1184,8 +1183,9 @@ def electrical(rows, runs, config, commit, date, changed, corners, recorded, bou
     titles = [corner_title(corner, config) for corner in corners]
     lines = heading("4. Electrical characteristics") + paragraph("""
         The figures below were simulated at the three corners of the specification. A filter row
-        simulates the transconductor as four copies of its extracted layout (capacitance only),
-        while the bias tree, the capacitor array and the output buffer are schematics. A model
+        simulates the transconductors, capacitor arrays and output buffer as their extracted
+        layouts (capacitance only), while the bias tree is a schematic. A block row simulates
+        that drawn block alone, extracted. A model
         row comes from the Python model, fed by block simulations at the same corner. A stretch
         row gates nothing, and a project row is the project's own beside those of the
         specification. A row measured at fewer corners leaves the others empty.""")
@@ -1355,41 +1355,47 @@ def curves(sweep, measured, plot_paths, out, corners, config, recorded):
         + paragraph("Run C, the model sweep, was made by the commands below.") + literal(sweep.command)
 
 
-def layout(picture, out, width_um, height_um):
-    return heading("6. Layout") + paragraph("""
+LAYOUT_TEXT = {
+    "transconductor": """
         One complete reduced-gm transconductor is drawn, with its two attenuators and main pair.
         The input pairs are placed in common centroid, and the damping capacitors are drawn over
-        the cells. The picture below is rendered from its GDS.""") \
-        + image(picture, out, "70%") + paragraph(f"""
-        The drawn core measures {width_um:.1f} um by {height_um:.1f} um
-        ({width_um * height_um:,.0f} um²), from the bounding box of its GDS.""")
+        the cells.""",
+    "cap_array": """
+        The capacitor array holds one side's 16 C1 and 8 C2 units of cap_mim_m3_1, interleaved so
+        that the centroids of C1 and C2 coincide, inside a ring of narrow MIM strips with both
+        plates on VSS. The top plates are reached on met4 and the bottom plates are on VSS.""",
+    "output_buffer": """
+        The output buffer holds the two followers, each in its own p-well isolated by deep n-well
+        on VDD, with its body on its source. The sink mirror is placed in common centroid, and
+        the power-down switches sit beside the devices that they switch.""",
+}
 
 
-def area_section(area):
-    rows = [
-        ["transconductor core", f"{area.cores} × {area.core_um2:,.0f}", f"{area.cores * area.core_um2:,.0f}", "drawn"],
-        ["capacitor arrays", f"{area.units} units at {area.unit_pitch_um:.2f} um pitch", f"{area.capacitors_um2:,.0f}",
-         "estimated"],
-        ["bias tree", f"devices × {area.overhead:.2f}", f"{area.bias_tree_um2:,.0f}", "estimated"],
-        ["output buffer", f"devices × {area.overhead:.2f}", f"{area.buffer_um2:,.0f}", "estimated"],
-        ["total", "", f"{area.total_um2:,.0f}", "estimated"],
-    ]
+def layout(blocks, out):
+    lines = heading("6. Layout") + paragraph("""
+        Every block but the bias tree is drawn. Each picture below is rendered from the block's
+        GDS, and each size is the bounding box of its top cell.""")
+    for block in blocks:
+        lines += paragraph(LAYOUT_TEXT[block.cell]) + image(block.picture, out, "70%") + paragraph(f"""
+            The {block.label} measures {block.width_um:.1f} um by {block.height_um:.1f} um.""")
+    return lines
+
+
+def area_section(blocks, tree_um2, overhead):
+    rows = [[block.label, f"{block.copies} × {block.area_um2:,.0f}", f"{block.copies * block.area_um2:,.0f}",
+             f"drawn, ``{block.cell}.area_um2`` of run {block.key}"] for block in blocks]
+    rows.append(["bias tree", f"devices × {overhead:.2f}", f"{tree_um2:,.0f}", "estimated"])
+    total = sum(block.copies * block.area_um2 for block in blocks) + tree_um2
+    rows.append(["total", "", f"{total:,.0f}", "estimated"])
     return heading("7. Area") + paragraph("""
-        Only the transconductor core is drawn, so its area is taken from its layout, four copies
-        in the filter. The other blocks are estimated from their cells. The areas are listed
-        below in um².""") + list_table(["block", "basis", "area (um²)", "figure"], rows, [25, 35, 20, 20]) \
-        + paragraph(f"""
-        A capacitor unit is counted as its plate grown by the met3 enclosure of capm
-        ({MET3_ENCLOSURE_UM} um a side) and the spacing of separate met3 bottom plates
-        ({BOTTOM_PLATE_GAP_UM} um), from the PDK's capm rules. The bias tree and the output
-        buffer are counted as the area of their devices (gate, drain and source) times an
-        overhead factor of {area.overhead:.2f}. That factor is the drawn core's bounding box
-        ({area.core_um2:,.0f} um²) over the device area of its own schematic
-        ({area.device_core_um2:,.0f} um²). The estimate leaves out the wiring between the blocks
-        and the deep n-well rings of the followers' isolated p-wells. The damping capacitors are
-        drawn over the cells and take no area of their own. The filter's total of
-        {area.total_um2 / 1e6:.3f} mm² is therefore an estimate, of which the capacitor arrays
-        are {100 * area.capacitors_um2 / area.total_um2:.0f} %.""")
+        The area of each drawn block is the one that the LVS of its sign-off run reports, with
+        as many copies as the filter holds. The bias tree is not drawn yet and is estimated from
+        its cell. The areas are listed below in um².""") \
+        + list_table(["block", "basis", "area (um²)", "figure"], rows, [25, 25, 15, 35]) + paragraph(f"""
+        The bias tree is counted as the area of its devices (gate, drain and source) times an
+        overhead factor of {overhead:.2f}, the drawn core's bounding box over the device area of
+        its own schematic. The total leaves out the wiring between the blocks, so the filter's
+        {total / 1e6:.3f} mm² is an estimate.""")
 
 
 def document(parts, draft):
@@ -1412,16 +1418,16 @@ def document(parts, draft):
 def arguments_parser():
     parser = argparse.ArgumentParser(prog="python3 -m geode.datasheet", description="Write the filter's datasheet.")
     parser.add_argument("--signoff", type=Path, default=Path("build/signoff/geode_lowpass"))
-    parser.add_argument("--core", type=Path, default=Path("build/signoff/transconductor"))
+    parser.add_argument("--blocks", type=Path, default=Path("build/signoff"),
+                        help="folder of the drawn blocks' sign-off runs, one named after each cell")
     parser.add_argument("--config", type=Path, default=Path("signoff/geode_lowpass.toml"))
-    parser.add_argument("--core-config", type=Path, default=Path("signoff/transconductor.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--model", type=Path, default=Path("build/model-sweep"))
     parser.add_argument("--mismatch", type=Path, default=Path("build/mismatch"))
     parser.add_argument("--crossings", type=Path, default=Path("build/crossings"))
     parser.add_argument("--thd-amplitude", type=Path, default=Path("build/thd-amplitude"))
-    parser.add_argument("--layout", type=Path, default=Path("doc/transconductor.png"))
-    parser.add_argument("--gds", type=Path, default=Path("build/gds/transconductor.gds"))
+    parser.add_argument("--pictures", type=Path, default=Path("doc"), help="folder of the blocks' pictures")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the blocks' GDS")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
     parser.add_argument("--plots", type=Path, default=None, help="default: plots/ beside --out")
     parser.add_argument("--allow-dirty", action="store_true", help="generate from a changed tree, and say so")
@@ -1440,8 +1446,20 @@ def generate(args):
     # inputs, every one read before anything is written
     sweep = read_sweep(args.model)
     config, filter_run, rows = read_signoff("A", args.signoff, args.config, args.pending, args.draft)
-    core_config, core_run, core_rows = read_signoff("B", args.core, args.core_config, args.pending, args.draft)
-    stale = [run for run in (filter_run, core_run) if run.stale]
+    block_runs, block_rows, block_limits, blocks = [], [], [], []
+    for key, cell, label, copies in DRAWN:
+        folder = args.blocks / cell
+        block_config, run, found = read_signoff(key, folder, Path("signoff") / f"{cell}.toml", args.pending,
+                                                args.draft)
+        block_runs.append(run)
+        block_rows += found
+        block_limits += block_config.rows
+        picture = args.pictures / f"{cell}.png"
+        if not picture.is_file():
+            raise InputError(f"{picture} is missing (made by `make picture`)")
+        blocks.append(Block(key, cell, label, copies, *cell_box(args.gds / f"{cell}.gds", cell),
+                            signoff_area(folder, cell), picture))
+    stale = [run for run in (filter_run, *block_runs) if run.stale]
     if stale and not args.allow_dirty:
         raise InputError(f"the inputs of run {stale[0].key} differ from the tree: {', '.join(stale[0].stale[:5])}")
     recorded = read_recorded(args.mismatch, args.crossings, args.thd_amplitude)
@@ -1451,16 +1469,13 @@ def generate(args):
             raise InputError(f"run {record.key} (`{record.target}`) may have simulated other inputs than this"
                              f" tree: {'; '.join(record.stale)}; rerun `{record.target}`")
     check_recorded(recorded, config, args.draft)
-    bounds = range_bounds(rows + core_rows, sweep)
+    bounds = range_bounds(rows + block_rows, sweep)
     limits = {entry["figure"]: (entry.get("min"), entry.get("max"))
-              for entry in config.rows + core_config.rows if "figure" in entry}
+              for entry in config.rows + block_limits if "figure" in entry}
     nominal = bench_curves(args.signoff, "ac", "response.txt", ("frequency", "response"), CORNERS)
     tenth = bench_curves(args.signoff, "ac_tenth", "response.txt", ("frequency", "response"), CORNERS)
     densities = bench_curves(args.signoff, "noise", "noise_density.txt", ("frequency", "onoise_spectrum"), CORNERS)
-    if not args.layout.is_file():
-        raise InputError(f"{args.layout} is missing (made by `make picture`)")
-    width_um, height_um = core_box(args.gds)
-    area = estimate_area(width_um, height_um)
+    tree_um2, overhead = bias_tree_estimate(blocks[0])
     ports = top_ports(ROOT / "ip" / "geode_lowpass.spice", "geode_lowpass")
     bench_nominal, bench_tenth = fixture(ROOT / "benches" / "ac.sp"), fixture(ROOT / "benches" / "ac_tenth.sp")
 
@@ -1472,17 +1487,17 @@ def generate(args):
     plots.monte_carlo(sweep.monte_carlo, paths["monte_carlo"])
 
     # text
-    runs = [filter_run, core_run, Run("C", "make model-sweep", "sweep of the model at three corners", [])]
-    runs += [Run(record.key, record.target, "", []) for record in recorded.records]
+    runs = [filter_run, block_runs[0], Run("C", "make model-sweep", "sweep of the model at three corners", [])]
+    runs += [Run(record.key, record.target, "", []) for record in recorded.records] + block_runs[1:]
     date = datetime.date.today().isoformat()
     parts = [
         description(),
         pins(ports),
         conditions(config, bench_nominal, bench_tenth),
-        electrical(rows + core_rows, runs, config, commit, date, changed, CORNERS, recorded, bounds, limits),
+        electrical(rows + block_rows, runs, config, commit, date, changed, CORNERS, recorded, bounds, limits),
         curves(sweep, {row.name: row for row in rows}, paths, args.out, CORNERS, config, recorded),
-        layout(args.layout, args.out, width_um, height_um),
-        area_section(area),
+        layout(blocks, args.out),
+        area_section(blocks, tree_um2, overhead),
     ]
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(document(parts, args.draft))

@@ -173,6 +173,10 @@ def test_cell_sources_of_a_run():
     assert datasheet.cell_sources(text) == "extracted core, other blocks schematic"
     assert datasheet.cell_sources(text.split("* bias_tree")[0]) == "extracted core"
     assert datasheet.cell_sources("* bias_tree\n.subckt bias_tree A B\n.ends\n") == "schematic"
+    drawn = "* cap_array, extracted by Magic\n.subckt cap_array C1 C2 VSS\n.ends\n" \
+            "* output_buffer, extracted by Magic\n.subckt output_buffer A\n.ends\n"
+    assert datasheet.cell_sources(text + drawn) == \
+        "extracted core, capacitor array, output buffer, other blocks schematic"
 
 
 # ----------------------------------------------------------------------------
@@ -281,7 +285,7 @@ def test_sweep_without_the_reached_flag_fails(tmp_path, flag):
 def test_generator_refuses_a_missing_sweep(tmp_path, capsys):
     out = tmp_path / "datasheet.rst"
     status = datasheet.main(["--model", str(tmp_path / "absent"), "--signoff", str(tmp_path),
-                             "--core", str(tmp_path), "--out", str(out), "--allow-dirty"])
+                             "--blocks", str(tmp_path), "--out", str(out), "--allow-dirty"])
     assert status == 1
     assert "model sweep" in capsys.readouterr().err
     assert not out.exists() and not (tmp_path / "plots").exists()
@@ -595,11 +599,46 @@ def test_device_area_fails_on_a_missing_junction_or_cell(tmp_path):
         datasheet.device_area(cells, "top")
 
 
+def test_signoff_area_is_read_from_the_report(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"figures": {"cap_array.area_um2": 61234.5,
+                                                                  "output_buffer.area_um2": 1500}}))
+    assert datasheet.signoff_area(tmp_path, "cap_array") == 61234.5
+    assert datasheet.signoff_area(tmp_path, "output_buffer") == 1500.0
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("{not json", "gives no cap_array.area_um2"),
+    (json.dumps({"figures": {"output_buffer.area_um2": 10}}), "gives no cap_array.area_um2"),
+    (json.dumps({"figures": {"cap_array.area_um2": "wide"}}), "gives cap_array.area_um2 = 'wide'"),
+    (json.dumps({"figures": {"cap_array.area_um2": -4}}), "gives cap_array.area_um2 = -4"),
+])
+def test_missing_or_garbled_area_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "report.json").write_text(text)
+    with pytest.raises(datasheet.InputError, match=message):
+        datasheet.signoff_area(tmp_path, "cap_array")
+
+
+def test_cell_box_of_the_named_cell(tmp_path):
+    import gdstk
+
+    library = gdstk.Library()
+    library.new_cell("cap_array").add(gdstk.rectangle((-5, 0), (295, 200)))
+    library.new_cell("other").add(gdstk.rectangle((0, 0), (10, 10)))
+    library.write_gds(tmp_path / "blocks.gds")
+    assert datasheet.cell_box(tmp_path / "blocks.gds", "cap_array") == pytest.approx((300, 200))
+    with pytest.raises(datasheet.InputError, match="no drawn top cell output_buffer"):
+        datasheet.cell_box(tmp_path / "blocks.gds", "output_buffer")
+    with pytest.raises(datasheet.InputError, match="is missing"):
+        datasheet.cell_box(tmp_path / "absent.gds", "cap_array")
+
+
 # ----------------------------------------------------------------------------
 # Whole generator
 # ----------------------------------------------------------------------------
 
-def write_signoff(folder, config_path, measured, name):
+def write_signoff(folder, config_path, measured, name, report_figures=None):
     """A sign-off folder whose rows are unmeasured but for those given as {row: {corner: value}}."""
     config = datasheet.read_config(config_path)
     table, values = [], []
@@ -619,7 +658,8 @@ def write_signoff(folder, config_path, measured, name):
     (folder / "spec").mkdir(parents=True)
     write_table(folder / "spec", table)
     write_values(folder / "spec", values)
-    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "inputs": {}}))
+    (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "inputs": {},
+                                                    "figures": report_figures or {}}))
 
 
 def write_runs(folder, bench, file, names, columns):
@@ -635,26 +675,36 @@ def write_runs(folder, bench, file, names, columns):
 def test_generator_writes_the_datasheet(tmp_path, capsys):
     import gdstk
 
-    filter_folder, core_folder = tmp_path / "filter", tmp_path / "core"
+    filter_folder, blocks = tmp_path / "filter", tmp_path / "blocks"
     write_signoff(filter_folder, "signoff/geode_lowpass.toml",
                   {"cutoff": {"tt_27c_1v80": 97.9, "ss_0c_1v62": 87.2, "ff_70c_1v98": 111.1},
                    "dynamic_range": {"tt_27c_1v80": 70.0, "ss_0c_1v62": 69.0, "ff_70c_1v98": 68.0}},
                   "geode_lowpass")
-    write_signoff(core_folder, "signoff/transconductor.toml",
-                  {"transconductance": {"tt_27c_1v80": 31.5, "ss_0c_1v62": 31.2, "ff_70c_1v98": 31.8}},
-                  "transconductor")
+    block_rows = {"transconductor": {"transconductance": {"tt_27c_1v80": 31.5, "ss_0c_1v62": 31.2,
+                                                          "ff_70c_1v98": 31.8}},
+                  "cap_array": {"capacitor_ratio": {"tt_27c_1v80": 2.001, "ss_0c_1v62": 2.002,
+                                                    "ff_70c_1v98": 2.0005}},
+                  "output_buffer": {}}
+    areas = {"transconductor": 5000.0, "cap_array": 20000.0, "output_buffer": 1500.0}
+    library = gdstk.Library()
+    for count, (cell, rows) in enumerate(block_rows.items()):
+        write_signoff(blocks / cell, f"signoff/{cell}.toml", rows, cell, {f"{cell}.area_um2": areas[cell]})
+        library.new_cell(cell).add(gdstk.rectangle((0, 0), (100 + 10 * count, 50)))
     frequency = np.logspace(-1, 4, 50)
     gain = -10 * np.log10(1 + (frequency / 100) ** 4)
     write_runs(filter_folder, "ac", "response.txt", ["frequency", "response"], [frequency, gain])
     write_runs(filter_folder, "ac_tenth", "response.txt", ["frequency", "response"], [frequency / 10, gain])
     write_runs(filter_folder, "noise", "noise_density.txt", ["frequency", "onoise_spectrum"],
                [frequency, 1e-5 / frequency])
-    write_runs(core_folder, "transconductor", "log.txt", ["x"], [frequency])
+    write_runs(blocks / "transconductor", "transconductor", "log.txt", ["x"], [frequency])
+    write_runs(blocks / "cap_array", "cap_array", "log.txt", ["x"], [frequency])
 
-    library = gdstk.Library()
-    library.new_cell("transconductor").add(gdstk.rectangle((0, 0), (100, 50)))
-    library.write_gds(tmp_path / "core.gds")
-    (tmp_path / "core.png").write_bytes(b"picture")
+    (tmp_path / "gds").mkdir()
+    for cell in block_rows:
+        single = gdstk.Library()
+        single.add(library[cell])
+        single.write_gds(tmp_path / "gds" / f"{cell}.gds")
+        (tmp_path / f"{cell}.png").write_bytes(b"picture")
 
     # the recorded cases, dated to this commit so that only their shortness stops them
     head = datasheet.git("rev-parse", "--short=7", "HEAD").strip()
@@ -667,9 +717,9 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
         recorded += [option, str(folder)]
 
     out = tmp_path / "doc" / "datasheet.rst"
-    arguments = ["--signoff", str(filter_folder), "--core", str(core_folder),
-                 "--model", str(write_sweep(tmp_path / "sweep")), "--gds", str(tmp_path / "core.gds"),
-                 "--layout", str(tmp_path / "core.png"), "--out", str(out), "--allow-dirty", *recorded]
+    arguments = ["--signoff", str(filter_folder), "--blocks", str(blocks),
+                 "--model", str(write_sweep(tmp_path / "sweep")), "--gds", str(tmp_path / "gds"),
+                 "--pictures", str(tmp_path), "--out", str(out), "--allow-dirty", *recorded]
     assert datasheet.main(arguments) == 1
     assert "3 samples" in capsys.readouterr().err and not out.exists()
 
@@ -678,7 +728,20 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     assert text.startswith(".. This file is generated by geode/datasheet.py (`make datasheet`)")
     for number in range(1, 8):
         assert f"\n{number}. " in text
-    assert "100.0 um by 50.0 um" in text
+    assert "transconductor core measures 100.0 um by 50.0 um" in text
+    assert "capacitor array measures 110.0 um by 50.0 um" in text
+    assert "output buffer measures 120.0 um by 50.0 um" in text
+
+    # drawn areas from the runs, copies counted, the tree estimated
+    assert "     - 4 × 5,000\n     - 20,000\n     - drawn, ``transconductor.area_um2`` of run B\n" in text
+    assert "     - 2 × 20,000\n     - 40,000\n     - drawn, ``cap_array.area_um2`` of run G\n" in text
+    assert "     - 1 × 1,500\n     - 1,500\n     - drawn, ``output_buffer.area_um2`` of run H\n" in text
+    tree = float(re.search(r"   \* - bias tree\n     - devices × \S+\n     - ([\d,]+)\n", text)[1].replace(",", ""))
+    total = float(re.search(r"   \* - total\n     -\n     - ([\d,]+)\n", text)[1].replace(",", ""))
+    assert total == pytest.approx(61500 + tree, abs=1)
+    assert "C1 over C2, drawn capacitor array alone (project row)" in text
+    for key, cell in (("G", "cap_array"), ("H", "output_buffer")):
+        assert f"   * - {key}\n     - ``signoff run signoff/{cell}.toml``\n     - SIGNOFF OPEN\n" in text
     assert "extracted core, other blocks schematic" in text and "unmet, not measured" in text
     assert "``signoff run signoff/geode_lowpass.toml``" in text
     assert "Draft." in text
@@ -698,6 +761,14 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     assert "     - 2.728\n" in text and "(extracted core, other blocks schematic)" in text
     assert f"     - {datasheet.show(CROSSING_CUTOFF_SS)}\n     - ss_0c_1v98_high\n" in text
     assert "transconductor DC gain" in text
+
+    # a block's run without its area stops the generator
+    report = blocks / "cap_array" / "report.json"
+    saved = report.read_text()
+    report.write_text(json.dumps({"name": "cap_array", "verdict": "OPEN", "inputs": {}, "figures": {}}))
+    assert datasheet.main(arguments + ["--draft"]) == 1
+    assert "gives no cap_array.area_um2" in capsys.readouterr().err
+    report.write_text(saved)
 
     # a folder without its report is no sign-off run, unless a draft is asked for
     (filter_folder / "report.json").unlink()
