@@ -6,11 +6,12 @@ import math
 import shutil
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import gdstk
+import gds_boxes
 import pytest
+from gds_boxes import LayoutError, overlap
 
 from geode import netlist
 
@@ -30,43 +31,8 @@ LAYERS = {"met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)
 LABELS = {(70, 5): "met3", (71, 5): "met4"}
 
 
-class ArrayError(Exception):
-    pass
-
-
 def read_boxes(path):
-    """Rectangles of the flattened top cell in nm, by layer name, and its labels."""
-    if not Path(path).is_file():
-        raise ArrayError(f"no GDS at {path}")
-    try:
-        library = gdstk.read_gds(str(path))
-    except OSError as error:
-        raise ArrayError(f"{path} is not a readable GDS: {error}") from error
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise ArrayError(f"{path} has {len(tops)} top cells")
-    top = tops[0].copy("flat").flatten()
-    if top.paths:
-        raise ArrayError(f"{path} holds paths, which this check does not read")
-
-    names = {value: key for key, value in LAYERS.items()}
-    boxes = defaultdict(list)
-    for polygon in top.polygons:
-        layer = names.get((polygon.layer, polygon.datatype))
-        if layer is None:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = tuple(round(value * 1000) for value in (x0, y0, x1, y1))
-        if len(polygon.points) != 4 or abs(polygon.area() * 1e6 - (box[2] - box[0]) * (box[3] - box[1])) > 1:
-            raise ArrayError(f"{layer} shape at {x0:.3f}, {y0:.3f} um is not a rectangle")
-        boxes[layer].append(box)
-    labels = [(LABELS[label.layer, label.texttype], label.text, round(label.origin[0] * 1000),
-               round(label.origin[1] * 1000)) for label in top.labels if (label.layer, label.texttype) in LABELS]
-    return boxes, labels
-
-
-def overlap(first, second):
-    return min(first[2], second[2]) - max(first[0], second[0]), min(first[3], second[3]) - max(first[1], second[1])
+    return gds_boxes.read_boxes(path, LAYERS, LABELS)
 
 
 def touches(first, second):
@@ -103,7 +69,7 @@ def trace(boxes):
         below = plates or [k for k, (layer, box) in enumerate(nodes) if layer == "met3" and inside(cut, box)]
         above = [k for k, (layer, box) in enumerate(nodes) if layer == "met4" and inside(cut, box)]
         if len(below) != 1 or not above:
-            raise ArrayError(f"via3 at {cut[0] / 1000}, {cut[1] / 1000} um joins nothing on one side")
+            raise LayoutError(f"via3 at {cut[0] / 1000}, {cut[1] / 1000} um joins nothing on one side")
         for k in above:
             join(k, below[0])
 
@@ -146,10 +112,10 @@ def measure(path):
     for layer, text, x, y in labels:
         ports[text] = at(layer, x, y)
         if ports[text] is None:
-            raise ArrayError(f"label {text} lies on no {layer}")
+            raise LayoutError(f"label {text} lies on no {layer}")
     missing = [port for port in ("C1", "C2", "VSS") if port not in ports]
     if missing:
-        raise ArrayError(f"no {', '.join(missing)} label in {path}")
+        raise LayoutError(f"no {', '.join(missing)} label in {path}")
     net_of = {ports[name]: name for name in ("C1", "C2", "VSS")}
 
     problems = []
@@ -263,14 +229,14 @@ def test_centroid_offset(first, second, expected):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(ArrayError):
+    with pytest.raises(LayoutError):
         measure(tmp_path / "absent.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(GDS.read_bytes()[:2000])
-    with pytest.raises(ArrayError):
+    with pytest.raises(LayoutError):
         measure(path)
 
 
@@ -280,5 +246,5 @@ def test_gds_without_labels_fails(tmp_path):
     cell.add(gdstk.rectangle((0, 0), (50, 50), layer=70, datatype=20))
     cell.add(gdstk.Label("VSS", (1, 1), layer=70, texttype=5))
     library.write_gds(tmp_path / "bare.gds")
-    with pytest.raises(ArrayError, match="no C1, C2 label"):
+    with pytest.raises(LayoutError, match="no C1, C2 label"):
         measure(tmp_path / "bare.gds")

@@ -10,7 +10,9 @@ from collections import defaultdict
 from pathlib import Path
 
 import gdstk
+import gds_boxes
 import pytest
+from gds_boxes import LayoutError, overlap
 
 from geode import netlist
 
@@ -35,43 +37,8 @@ CUTS   = {"licon": ("li", "poly", "sd", "tap"), "mcon": ("li", "met1"), "via": (
 BUCKET = 5000
 
 
-class PlacementError(Exception):
-    pass
-
-
 def read_boxes(path):
-    """Rectangles of the flattened top cell in nm, by layer name, and its labels."""
-    if not Path(path).is_file():
-        raise PlacementError(f"no GDS at {path}")
-    try:
-        library = gdstk.read_gds(str(path))
-    except OSError as error:
-        raise PlacementError(f"{path} is not a readable GDS: {error}") from error
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise PlacementError(f"{path} has {len(tops)} top cells")
-    top = tops[0].copy("flat").flatten()
-    if top.paths:
-        raise PlacementError(f"{path} holds paths, which this check does not read")
-
-    names = {value: key for key, value in LAYERS.items()}
-    boxes = defaultdict(list)
-    for polygon in top.polygons:
-        layer = names.get((polygon.layer, polygon.datatype))
-        if layer is None:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = tuple(round(value * 1000) for value in (x0, y0, x1, y1))
-        if len(polygon.points) != 4 or abs(polygon.area() * 1e6 - (box[2] - box[0]) * (box[3] - box[1])) > 1:
-            raise PlacementError(f"{layer} shape at {x0:.3f}, {y0:.3f} um is not a rectangle")
-        boxes[layer].append(box)
-    labels = [(LABELS[label.layer, label.texttype], label.text, round(label.origin[0] * 1000),
-               round(label.origin[1] * 1000)) for label in top.labels if (label.layer, label.texttype) in LABELS]
-    return boxes, labels
-
-
-def overlap(first, second):
-    return min(first[2], second[2]) - max(first[0], second[0]), min(first[3], second[3]) - max(first[1], second[1])
+    return gds_boxes.read_boxes(path, LAYERS, LABELS)
 
 
 def buckets(box):
@@ -94,7 +61,7 @@ def split_diffusion(boxes):
             if width <= 0 or height <= 0:
                 continue
             if py0 > dy0 or py1 < dy1 or px0 <= dx0 or px1 >= dx1:
-                raise PlacementError(f"poly at {px0 / 1000}, {py0 / 1000} um does not cross its diffusion")
+                raise LayoutError(f"poly at {px0 / 1000}, {py0 / 1000} um does not cross its diffusion")
             crossing.append((px0, px1, poly))
         crossing.sort()
         edges = [dx0] + [x for px0, px1, _ in crossing for x in (px0, px1)] + [dx1]
@@ -235,10 +202,10 @@ def measure(path):
     for layer, text, x, y in labels:
         ports[text] = at(layer, x, y)
         if ports[text] is None:
-            raise PlacementError(f"label {text} lies on no {layer}")
+            raise LayoutError(f"label {text} lies on no {layer}")
     for port in ("INP", "INN", "VSS"):
         if port not in ports:
-            raise PlacementError(f"no {port} label in {path}")
+            raise LayoutError(f"no {port} label in {path}")
 
     fingers = []
     for gate in gates:
@@ -389,14 +356,14 @@ def test_centroid_weighs_finger_area():
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(PlacementError):
+    with pytest.raises(LayoutError):
         measure(tmp_path / "absent.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(GDS.read_bytes()[:2000])
-    with pytest.raises(PlacementError):
+    with pytest.raises(LayoutError):
         measure(path)
 
 
