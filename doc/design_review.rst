@@ -13,8 +13,13 @@ was brought up, and DR11 and DR12 in the review of the first cut, which ran
 it from a clean clone and at the crossings of the ranges. DR13 to DR19 were
 found in the review of the drawn core, the model and the datasheet, which
 worked from the GDS, the extracted netlist and the run folders of a
-clean-clone CI run. The last column names the bench, row or test of this
-project that covers each finding, and whether that cover runs in CI.
+clean-clone CI run. DR20 to DR22 came from the review of the plan to draw
+the remaining blocks and add the power-down and bandwidth modes, before any
+of it was built. This table holds the parts of them that the drawn
+capacitor array and output buffer carry. The power-down rows of DR20 are
+built with the modes and stand in the pending list until then. The last
+column names the bench, row or test of this project that covers each
+finding, and whether that cover runs in CI.
 
 2. Findings
 ===========
@@ -263,6 +268,56 @@ The findings, their severity and their fixes are listed in the table below.
      - The datasheet's pytest cases in CI, with shortened runs of the three
        targets as fixtures. The recorded runs of ``make mismatch``,
        ``make crossings`` and ``make thd-amplitude``, outside CI.
+   * - DR20
+     - tt, filter settled, PD rises and only the outputs are pulled low. C2
+       holds each follower's gate near 1.0 V for minutes, and a follower at
+       VGS = 1.0 V conducts about 26 uA, so power-down would draw about
+       50 uA against 10 nA. Without a clamp the outputs float near 1 V.
+     - high
+     - Each follower's drain is opened by a pfet_01v8 (W = 1 um, L = 1 um)
+       on PD, and each output is pulled to VSS by a long nfet_01v8
+       (W = 0.42 um, L = 8 um) on PD. Both are drawn in the buffer now, and
+       the top level ties PD low until the IP has its PD pin. Found in the
+       review of the plan beyond the specification.
+     - LVS of the drawn buffer (``signoff run signoff/output_buffer.toml``)
+       and the row ``follower_gain`` with PD low, at every corner in CI. The
+       buffer bench voids its run where the drain switch drops more than
+       5 mV or either switch leaks more than 40 pA. The power-down current
+       row is not built yet and stands in the pending list
+       (``power_down_and_bandwidth_select``).
+   * - DR21
+     - The buffer drawn as a block of its own. Magic's sky130A extraction
+       has no p-well to deep n-well junction, so the schematic's two diodes
+       have no layout counterpart and LVS fails. A device layer that
+       extracts the kit's card would bring back the steps of DR11.
+     - high
+     - The junctions leave the buffer for the schematic-only cell
+       ``buffer_wells`` (with the cell-local card of rs = 900), which the
+       level above places beside the buffer. The layout script computes the
+       drawn p-wells' area and perimeter (88.15 um² and 37.6 um each), and
+       the cell repeats them. Magic still extracts an area capacitance of
+       10.6 fF from each p-well to VDD, which the junction counts again
+       (about 0.1 % of the 10 pF load). Found in the review of the plan
+       beyond the specification.
+     - LVS of the drawn buffer in CI. ``tests/test_buffer_wells.py`` in CI
+       holds the cell's area and perimeter to the script's and catches a
+       patched copy with one p-well grown. The row ``output_steps`` at every
+       corner in CI, on the extracted buffer.
+   * - DR22
+     - Area. Four cores (0.048 mm²) and 48 MIM units (0.107 mm²) already
+       exceed the first aim of 0.14 mm², and a ring of full dummy units
+       would double each capacitor array.
+     - medium
+     - The array is framed by four capm strips 4 um wide with both plates
+       on VSS, 2 um from the outer units, so every unit sees a capm edge at
+       the same distance. Each array is 65,350 um². The aim is restated at
+       0.20 mm² from the drawn parts. Found in the review of the plan beyond
+       the specification.
+     - The figure ``cap_array.area_um2`` of ``signoff run
+       signoff/cap_array.toml`` in CI, which the datasheet's area table
+       reads, and ``tests/test_cap_array_layout.py`` in CI, which checks the
+       four strips on VSS around the units and the common centroid of C1
+       and C2.
 
 3. Remarks on the plan
 ======================

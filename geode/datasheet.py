@@ -57,8 +57,9 @@ LABELS = {
 }
 
 PINS = {
-    "VDD":  ("supply", "positive supply, and the bottom plate of the 36 damping capacitors"
-                       " (0.8 pF each, one for each unit pair and main OTA)"),
+    "VDD":  ("supply", "positive supply, the bottom plate of the 36 damping capacitors"
+                       " (0.8 pF each, one for each unit pair and main OTA), and the deep n-well"
+                       " of the output followers"),
     "VSS":  ("ground", "substrate, and the bottom plates of the filter capacitors C1 and C2"),
     "INP":  ("input",  "positive input, 0.4 V peak differential at full scale, at VCM"),
     "INN":  ("input",  "negative input, 0.4 V peak differential at full scale, at VCM"),

@@ -64,11 +64,19 @@ The Python model (`geode/model.py`) holds the filter's equations: Gm = a1 a2 gm_
 
 The model's noise lies within 1 uVrms of the transistors' at every corner. At ff the model's THD stays under 1 % up to 1.2 V, the top of the amplitude range that the model characterises, so that corner's dynamic range is taken at 1.2 V and is a lower bound. The Monte Carlo figures moved from the last revision (6.18 mV at tt, for example) because the fingers are now drawn one by one, which changes the draws of a fixed seed, while the model's analytic offset sigma moved by under 0.1 % (6.778 mV to 6.782 mV at tt).
 
-## 3. Drawn core
+## 3. Drawn blocks
 
-One complete reduced-gm transconductor is drawn by `layout/transconductor.py` (gdstk) and checked as an analog block by `signoff run signoff/transconductor.toml`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layout, so every row bench of the filter simulates four copies of the extracted core. The bias tree, the capacitor array and the output buffer stay schematic. The core is 123.9 um by 96.3 um, 11,929 um² (`transconductor.area_um2`), and Magic extracts 1,568 fF of wiring capacitance (note 42 gives the 339 fF that the damping capacitors' met4 plates added before they became straps).
+Three of the filter's four leaf cells are drawn, each by a short gdstk script of its own in `layout/` and checked as an analog block by its own configuration in `signoff/`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layouts, so every row bench of the filter simulates four copies of the extracted core, two extracted capacitor arrays and the extracted output buffer. The bias tree stays a schematic, as does the buffer's wells cell (below). The blocks are listed below with the size of their top cell, the area that their LVS reports and the wiring capacitance that Magic extracts, from `signoff run signoff/BLOCK.toml`.
 
-The matching pattern is listed below.
+| block | script | size | area | wiring | copies in the filter |
+|---|---|---|---|---|---|
+| transconductor | `layout/transconductor.py` | 123.9 um × 96.3 um | 11,929 um² | 1,568 fF | 4 |
+| cap_array | `layout/cap_array.py` | 308.1 um × 212.1 um | 65,350 um² | 1,187 fF | 2 |
+| output_buffer | `layout/output_buffer.py` | 36.2 um × 28.7 um | 1,038 um² | 115 fF | 1 |
+
+The drawn blocks add up to 179,454 um² (0.179 mm²) before the bias tree and the wiring between the blocks, against the aim of 0.20 mm² for the whole macro (Geode-lowpass architecture, section 8).
+
+The matching patterns are listed below.
 
 | devices | pattern |
 |---|---|
@@ -76,9 +84,16 @@ The matching pattern is listed below.
 | main pair | the same quad, with a dummy finger at each end of both rows, every terminal on VSS |
 | four unit pairs of an attenuator | one row in the order a, c, d, b, so the input-position pairs (a, b) and the feedback-position pairs (c, d) share the row's centroid |
 | load stacks of a pair | six W=0.5 L=20 strips a side under one gate line, diode side beside output side in the same orientation |
-| damping capacitors | one 20 um by 20 um cap_mim_m3_1 over each of the nine cells, whose wiring under it stays on li1, met1 and met2, so they take no area of their own; the top plate is reached by one met4 strap over a single via3 column |
+| damping capacitors | one 20 um by 20 um cap_mim_m3_1 over each of the nine cells of a core, whose wiring under it stays on li1, met1 and met2, so they take no area of their own; the top plate is reached by one met4 strap over a single via3 column |
+| C1 and C2 units | six columns by four rows of 47.28 um units, every row C1 C2 C1 C1 C2 C1, so the two centroids coincide; one met3 sheet on VSS under every unit, equal met4 tabs to buses between the columns, and a ring of four 4 um capm strips with both plates on VSS |
+| followers | one deep n-well on VDD with a p-well hole for each follower, body tied to source by a p-tap in the hole, the two sides mirrored about the cell's centre line |
+| sink mirror | one row of strips under a common IB gate, P N D N P, with a dummy strip at each end on VSS |
 
-The schematics write each drawn finger of the input pairs and the main cascodes as an instance of its own, so the schematic, LVS and the extraction simulate the same widths. `tests/test_placement.py` measures the pattern above from the built GDS (pair centroids within 0.1 um, the a, c, d, b order, the dummies on VSS, the fingers against the schematic's instances) and fails on copies with the order, a quad or the dummies broken. The picture `doc/transconductor.png` is generated from the GDS by `layout/render.py` (`make picture`).
+The core's schematics write each drawn finger of the input pairs and the main cascodes as an instance of its own, so the schematic, LVS and the extraction simulate the same widths. `tests/test_placement.py` measures the core's pattern from the built GDS (pair centroids within 0.1 um, the a, c, d, b order, the dummies on VSS, the fingers against the schematic's instances) and fails on copies with the order, a quad or the dummies broken. `tests/test_cap_array_layout.py` traces the array's plates from its port labels and holds the C1 and C2 centroids within 0.1 um, and fails on a copy with one C1 and one C2 unit exchanged.
+
+The output buffer already holds its power-down devices: each follower's drain is opened by a pfet_01v8 on PD and each output is pulled to VSS by a long nfet_01v8 on PD. The IP has no PD pin yet, so the top level ties the buffer's PD low. Magic's sky130A extraction has no p-well to deep n-well junction, so the two junctions sit in the schematic-only cell `buffer_wells`, which the top level places beside the buffer, with the area and perimeter of the drawn p-wells (88.15 um² and 37.6 um each). `tests/test_buffer_wells.py` holds the cell to the layout script's figures.
+
+The pictures `doc/transconductor.png`, `doc/cap_array.png` and `doc/output_buffer.png` are generated from the GDS by `layout/render.py` (`make picture`).
 
 ## 4. Usage
 
@@ -86,15 +101,15 @@ The schematics write each drawn finger of the input pairs and the main cascodes 
 
 | target | what it does |
 |---|---|
-| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` and draws the core into `build/gds/` where its script has changed |
-| `make layout` | draws the core into `build/gds/transconductor.gds` every time |
-| `make picture` | renders `doc/transconductor.png` from the GDS |
+| `make build` | sweeps nfet_01v8 and pfet_01v8 into `build/tables/` and draws every drawn block into `build/gds/` where its script has changed |
+| `make layout` | draws every drawn block into `build/gds/` every time |
+| `make picture` | renders `doc/BLOCK.png` of every drawn block from its GDS |
 | `make tables` | rewrites the committed sizing tables in `sizing/tables/` |
 | `make sim` | ac and transient benches at tt_27c_1v80 |
 | `make test` | pytest, sign-off, pending list |
 | `make headroom` | unit-pair headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V |
-| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, on the extracted core, into `build/crossings/` with its record `run.txt`, outside CI |
-| `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, on the extracted core, into `build/mismatch/` with its record, outside CI |
+| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, on the extracted blocks, into `build/crossings/` with its record `run.txt`, outside CI |
+| `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, on the extracted blocks, into `build/mismatch/` with its record, outside CI |
 | `make model-sweep` | the model's bench at tt, ss and ff, then its full THD-against-amplitude sweep and 100-run Monte Carlo into `build/model-sweep/` |
 | `make thd-amplitude` | the transistor-level THD bench at 0.4 V to 1.2 V peak differential at tt, ss and ff, into `build/thd-amplitude/` with its record, outside CI |
 | `make datasheet` | regenerates `doc/datasheet.rst` and `doc/plots/` from the last `signoff run` of both configurations, the model sweep and the three recorded runs above, and stops on a missing, unfinished or stale one |
@@ -109,15 +124,15 @@ The folders of the repository are listed below.
 
 | path | contents |
 |---|---|
-| `ip/` | one subcircuit a file: unit_pair, attenuator, main_ota, transconductor, bias_tree, cap_array, output_buffer, biquad, geode_lowpass |
-| `layout/` | the gdstk script of the drawn core and the script that renders its picture |
+| `ip/` | one subcircuit a file: unit_pair, attenuator, main_ota, transconductor, bias_tree, cap_array, output_buffer, buffer_wells, biquad, geode_lowpass |
+| `layout/` | one gdstk script a drawn block, the kit layers and drawing primitives that they share, and the script that renders their pictures |
 | `benches/` | row benches of the whole filter, and `benches/records/` with the generated ECG-like record and its generator |
 | `benches/blocks/` | block benches, with no locked row |
 | `sizing/` | the gm/ID sweep and its generated tables |
 | `geode/` | measurement code run after the thd, transient, loop and record benches; the model's equations (`model.py`) with its parameter set, numerics, large-signal core, mismatch sums and schematic reader in files of their own, its characterisation, command bench and sweep (`model_sweep.py`); and the datasheet generator with its plots |
 | `benches/model/` | deck templates that the model's command bench fills in and runs at each corner |
 | `doc/datasheet.rst`, `doc/plots/` | the generated datasheet and its curves |
-| `signoff/` | sign-off configurations of the filter and of the drawn core, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the filter and of every drawn block, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and mismatch runs, outside CI |
 | `doc/design_review.rst` | findings of the design review with their fixes and covering runs |
 | `doc/notes/` | design failures met on the way, with cause and fix, and the records of the runs outside CI |
