@@ -56,6 +56,10 @@ LABELS = {
     "follower_gain":        "follower gain, drawn output buffer alone",
 }
 
+# Rows whose figures sit close to a round value get more digits, so that a
+# ratio of 1.9997 does not print as 2.
+DIGITS = {"capacitor_ratio": 6, "follower_gain": 5}
+
 PINS = {
     "VDD":  ("supply", "positive supply, the bottom plate of the 36 damping capacitors"
                        " (0.8 pF each, one for each unit pair and main OTA), and the deep n-well"
@@ -368,6 +372,8 @@ def cell_sources(text):
     schematic = [name for name, defined in re.findall(r"(?m)^\* (\w+)\s*\n\.subckt (\w+)", text) if name == defined]
     if not extracted and not schematic:
         raise InputError("the bench's cells.spice names no cell")
+    extracted.sort(key=lambda name: (list(SOURCE_NAMES).index(name) if name in SOURCE_NAMES else len(SOURCE_NAMES),
+                                     name))
     names = ", ".join(SOURCE_NAMES.get(name, name) for name in extracted)
     if extracted and schematic:
         return f"extracted {names}, other blocks schematic"
@@ -1193,7 +1199,8 @@ def electrical(rows, runs, config, commit, date, changed, corners, recorded, bou
     table = []
     for row in rows:
         label = row.label + " (stretch)" * row.stretch + " (project row)" * (not row.locked)
-        figures = [("at least " if bounds.get((row.name, corner)) else "") + show(row.by_corner.get(corner))
+        digits = DIGITS.get(row.name, 4)
+        figures = [("at least " if bounds.get((row.name, corner)) else "") + show(row.by_corner.get(corner), digits)
                    for corner in corners]
         table.append([label, show_limit(row.minimum, row.maximum), *figures,
                       row.unit, status_text(row), row.source or "none", row.run])

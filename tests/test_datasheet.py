@@ -177,6 +177,8 @@ def test_cell_sources_of_a_run():
             "* output_buffer, extracted by Magic\n.subckt output_buffer A\n.ends\n"
     assert datasheet.cell_sources(text + drawn) == \
         "extracted core, capacitor array, output buffer, other blocks schematic"
+    assert datasheet.cell_sources(drawn + text) == \
+        "extracted core, capacitor array, output buffer, other blocks schematic"
 
 
 # ----------------------------------------------------------------------------
@@ -740,6 +742,7 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     total = float(re.search(r"   \* - total\n     -\n     - ([\d,]+)\n", text)[1].replace(",", ""))
     assert total == pytest.approx(61500 + tree, abs=1)
     assert "C1 over C2, drawn capacitor array alone (project row)" in text
+    assert "     - 2.001\n     - 2.002\n     - 2.0005\n" in text
     for key, cell in (("G", "cap_array"), ("H", "output_buffer")):
         assert f"   * - {key}\n     - ``signoff run signoff/{cell}.toml``\n     - SIGNOFF OPEN\n" in text
     assert "extracted core, other blocks schematic" in text and "unmet, not measured" in text
