@@ -30,43 +30,52 @@ One side is drawn below. The other side is identical and shares the bias tree an
 
 ## 2. Results
 
-The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors, the transconductor as four copies of its extracted layout (capacitance only) and the bias tree, capacitor array and output buffer as schematics with estimated wire loads. The sign-off table calls each row "met on the schematic" because those three blocks stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` in the working tree (build/signoff/geode_lowpass/spec/values.csv), with the circuits, benches and layout of commit be107bd, which no later commit changes, and the clean-clone run of `.ci/run` named in section 4 printed the same values to every digit. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last four rows are the project's own.
+The table below gives the figures at the three corners of the specification. Every analog block is simulated as transistors: the transconductors, capacitor arrays and output buffer as their extracted layouts (capacitance only), and the bias tree and the buffer's wells cell as schematics. The sign-off table calls each row "met on the schematic" because those two cells stay schematic. The figures were printed by `signoff run signoff/geode_lowpass.toml` on commit 2ee64e8 (build/signoff/geode_lowpass/spec/values.csv), whose circuits, benches and layouts no later commit changes. The offset is the sigma of 30 fixed-seed mismatch samples at the typical corner, and the supply current is specified at the typical corner only. The last four rows are the project's own. Drawing the arrays and the buffer lowered the cutoff by 0.28 % to 0.36 %, because the arrays' wiring adds 0.32 % to both capacitors, and moved no other row by more than 3 % of its figure (note 45).
 
 | row | limit | tt 27 °C 1.80 V | ss 0 °C 1.62 V | ff 70 °C 1.98 V | unit |
 |---|---|---|---|---|---|
-| cutoff | 80 to 120 | 97.88 | 87.14 | 111.09 | Hz |
+| cutoff | 80 to 120 | 97.57 | 86.89 | 110.69 | Hz |
 | passband gain at 1 Hz | −0.5 to 0.5 | −0.086 | −0.090 | −0.082 | dB |
-| THD, 0.4 V peak differential, 25 Hz | at most 1 | 0.017 | 0.032 | 0.0056 | % |
-| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.4 | 142.9 | 173.1 | uVrms |
-| offset sigma, 30 samples | at most 15 | 7.06 | | | mV |
-| cutoff at one tenth of IREF | 8 to 12 | 9.63 | 8.55 | 11.03 | Hz |
+| THD, 0.4 V peak differential, 25 Hz | at most 1 | 0.018 | 0.032 | 0.0057 | % |
+| input-referred noise, 0.1 Hz to 1 kHz | at most 350 | 155.3 | 142.8 | 172.9 | uVrms |
+| offset sigma, 30 samples | at most 15 | 7.21 | | | mV |
+| cutoff at one tenth of IREF | 8 to 12 | 9.60 | 8.53 | 10.99 | Hz |
 | supply current | at most 2 | 1.172 | | | uA |
-| 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.3 | 43.4 | 39.0 | dB |
-| tracking error against an ideal Butterworth | at most 5 | 1.14 | | | % |
+| 1 kHz rejection against 10 Hz, from power-up | at least 34 | 41.3 | 43.5 | 39.1 | dB |
+| tracking error against an ideal Butterworth | at most 5 | 1.17 | | | % |
 | integrator phase margin | at least 60 | 89.5 | 89.5 | 89.5 | deg |
 | biquad loop phase margin | at least 55 | 65.3 | 65.4 | 65.3 | deg |
-| output steps on an ECG-like record, against an ideal 120 Hz response | at most 1.2 | 0.961 | 0.930 | 0.983 | ratio |
-| settling after a 10 ms supply ramp (from 0 V at tt and ss, from 0.4 V at ff) and a 100 us ramp from 0 V | at most 10 | 2.30 | 3.41 | 0.93 | mV |
+| output steps on an ECG-like record, against an ideal 120 Hz response | at most 1.2 | 0.960 | 0.929 | 0.982 | ratio |
+| settling after a 10 ms supply ramp (from 0 V at tt and ss, from 0.4 V at ff) and a 100 us ramp from 0 V | at most 10 | 2.34 | 3.41 | 0.93 | mV |
 | model Gm from the cells against the extracted core's | at most 2 | 0.015 | 0.001 | 0.046 | % |
 | model core current against the extracted core's, over the 1 % THD reach | at most 3 | 1.44 | 2.84 | 0.18 | % |
 
-The drawn core alone meets its own rows (`signoff run signoff/transconductor.toml`, same tree): a Gm of 31.49 nS, 31.19 nS and 31.85 nS at tt, ss and ff against 28.5 nS to 34.2 nS, and a DC gain of 545, 445 and 627 against the budget of at least 60. The datasheet, `doc/datasheet.rst`, carries the full table with the source and the run of every figure, the typical curves, the crossings and the area.
+Each drawn block alone meets its own rows (`signoff run signoff/BLOCK.toml`, same commit), as listed below.
+
+| block | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| transconductor | Gm (nS) | 28.5 to 34.2 | 31.49 | 31.19 | 31.85 |
+| transconductor | DC gain | at least 60 | 545 | 445 | 627 |
+| cap_array | C1/C2, extracted | 1.98 to 2.02 | 1.99973 | 1.99976 | 1.99970 |
+| output_buffer | follower gain | at least 0.985 | 0.99200 | 0.99193 | 0.99203 |
+
+The datasheet, `doc/datasheet.rst`, carries the full table with the source and the run of every figure, the typical curves, the crossings and the area.
 
 The Python model (`geode/model.py`) holds the filter's equations: Gm = a1 a2 gm_main from the cells, ω0 and Q, the noise weights 4, 4/a1² and 1/(a1 a2)², a closed-form HD3 beside the numerical THD, and the dynamic range. It takes its parameters at each corner from block simulations that its own command bench (`model`, `geode/model_bench.py`) makes through the sign-off's netlists, with the extracted core where it is drawn, and every parameter is required. The agreement and the dynamic range below were printed by that sign-off run, the 1 % THD amplitude and the Monte Carlo by `make model-sweep`, and the checks by `make thd-amplitude`, `make mismatch` and the sign-off's offset row, all on the same circuits.
 
 | figure | tt | ss | ff | check |
 |---|---|---|---|---|
-| model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.97 % | 1.00 % | 0.96 % | the core's Gm lags by 11 us to 14 us, which raises the transistors' cutoff by about 1.1 % (note 52) |
-| 1 % THD amplitude at 25 Hz, V peak differential | 1.104 | 0.835 | above 1.2 (not reached) | transistors give 0.92 % at 1.1 V and 2.73 % at 1.2 V at tt, 0.65 % at 0.8 V and 3.22 % at 1.0 V at ss, and 0.68 % at 1.2 V at ff |
+| model cutoff against the transistor-level filter, at most 5 % (model_agreement) | 0.96 % | 1.00 % | 0.95 % | the core's Gm lags by 11 us to 14 us, which raises the transistors' cutoff by about 1.1 % (note 52) |
+| 1 % THD amplitude at 25 Hz, V peak differential | 1.104 | 0.835 | above 1.2 (not reached) | transistors give 0.92 % at 1.1 V and 2.73 % at 1.2 V at tt, 0.65 % at 0.8 V and 3.22 % at 1.0 V at ss, and 0.67 % at 1.2 V at ff |
 | dynamic range, at least 64 dB (stretch) | 74.1 | 72.4 | at least 73.9 (taken at 1.2 V) | |
-| Monte Carlo cutoff sigma, 100 runs, Hz | 1.94 | 1.91 | 1.91 | 1.98 Hz in 30 transistor samples at tt (`make mismatch`) |
-| Monte Carlo offset sigma, 100 runs, mV | 6.58 | 6.69 | 6.44 | 7.06 mV, 6.86 mV and 7.18 mV in 30 transistor samples at tt, ss and ff (`make mismatch`; at tt the same samples as the sign-off's offset row) |
+| Monte Carlo cutoff sigma, 100 runs, Hz | 1.93 | 1.90 | 1.90 | 1.73 Hz in 30 transistor samples at tt (`make mismatch`) |
+| Monte Carlo offset sigma, 100 runs, mV | 6.58 | 6.69 | 6.44 | 7.21 mV, 6.97 mV and 7.36 mV in 30 transistor samples at tt, ss and ff (`make mismatch`; at tt the same samples as the sign-off's offset row) |
 
-The model's noise lies within 1 uVrms of the transistors' at every corner. At ff the model's THD stays under 1 % up to 1.2 V, the top of the amplitude range that the model characterises, so that corner's dynamic range is taken at 1.2 V and is a lower bound. The Monte Carlo figures moved from the last revision (6.18 mV at tt, for example) because the fingers are now drawn one by one, which changes the draws of a fixed seed, while the model's analytic offset sigma moved by under 0.1 % (6.778 mV to 6.782 mV at tt).
+The model's noise lies within 1.1 uVrms of the transistors' at every corner (154.4, 142.0 and 171.8 uVrms against 155.3, 142.8 and 172.9 uVrms). At ff the model's THD stays under 1 % up to 1.2 V, the top of the amplitude range that the model characterises, so that corner's dynamic range is taken at 1.2 V and is a lower bound. The transistor-level sigmas of 30 samples moved from the last revision (7.06 mV to 7.21 mV of offset and 1.98 Hz to 1.73 Hz of cutoff at tt) because the extracted arrays and buffer name their devices in their own way, which changes the draws of a fixed seed. The model's analytic offset sigma did not move (6.782 mV at tt), and its analytic cutoff sigma fell from 1.936 Hz to 1.930 Hz with the larger extracted capacitors.
 
 ## 3. Drawn blocks
 
-Three of the filter's four leaf cells are drawn, each by a short gdstk script of its own in `layout/` and checked as an analog block by its own configuration in `signoff/`: zero DRC errors in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layouts, so every row bench of the filter simulates four copies of the extracted core, two extracted capacitor arrays and the extracted output buffer. The bias tree stays a schematic, as does the buffer's wells cell (below). The blocks are listed below with the size of their top cell, the area that their LVS reports and the wiring capacitance that Magic extracts, from `signoff run signoff/BLOCK.toml`.
+Three of the filter's four leaf cells are drawn, each by a short gdstk script of its own in `layout/` and checked as an analog block by its own configuration in `signoff/`: zero DRC errors in KLayout and in Magic's full rules (the sign-off runs no antenna rules), an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layouts, so every row bench of the filter simulates four copies of the extracted core, two extracted capacitor arrays and the extracted output buffer. The bias tree stays a schematic, as does the buffer's wells cell (below). The blocks are listed below with the size of their top cell, the area that their LVS reports and the wiring capacitance that Magic extracts, from `signoff run signoff/BLOCK.toml`.
 
 | block | script | size | area | wiring | copies in the filter |
 |---|---|---|---|---|---|
