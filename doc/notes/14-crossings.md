@@ -249,3 +249,16 @@ The whole run was not repeated here. A shortened run, `make crossings CROSSINGS=
 | tc_dc_gain | 478.4 | 536.0 |
 
 Against the schematic core of section 14.3 the cutoffs moved by less than 0.3 %, and the transconductor's DC gain fell by about 6 %, which leaves it eight times the budget of 60.
+
+## 14.7 Run on the extracted arrays and buffer
+
+The whole run was made with `make crossings JOBS=2` at commit 2ee64e8, with no local change in its inputs, once the capacitor array and the output buffer were drawn. The configuration then simulates the extracted core, arrays and buffer, and the bias tree and the buffer's wells cell as schematics. The capacitor bench reads the supply since it was drawn (note 43), so `cap_array` runs in the same command as the other block benches, and the record holds that one command. No run printed an `Error:` line. The recorded figures are listed below.
+
+| figure | ss_0c_1v98_high | ff_70c_1v62_low | ss_0c_1v62_low | ff_70c_1v98_high | fs_0c_1v62_nom | sf_70c_1v98_nom | tt_0c_1v98_nom | tt_70c_1v62_nom |
+|---|---|---|---|---|---|---|---|---|
+| cutoff (Hz) | 86.11 | 111.49 | 109.69 | 87.69 | 96.81 | 98.51 | 96.52 | 98.69 |
+| cutoff at one tenth of IREF (Hz) | 8.413 | 11.119 | 10.762 | 8.707 | 9.481 | 9.800 | 9.428 | 9.840 |
+| tc_gm_ns | 31.21 | 31.82 | 31.19 | 31.85 | 31.09 | 31.93 | 31.29 | 31.75 |
+| tc_dc_gain | 478.6 | 536.1 | 444.9 | 627.5 | 522.6 | 518.8 | 556.2 | 462.2 |
+
+The cutoffs lie 0.2 % to 0.4 % below those of the extracted core alone (section 14.6), as at the three corners (note 45). The capacitor bench gave C1/C2 of 1.99970 to 1.99976 and the follower bench a gain of 0.99189 to 0.99206 at the eight crossings, read from each run's log.

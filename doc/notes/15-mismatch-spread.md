@@ -51,3 +51,17 @@ The tt offset sigma of section 15.3 (8.31 mV) was taken on the schematic core wi
 crossings/mismatch.toml now simulates the drawn core extracted, as the sign-off does, so at tt_27c_1v80 it draws the same samples on the same netlists as the locked offset row. `make mismatch` writes its five runs below build/mismatch/ and a record, build/mismatch/run.txt, of the commit, the inputs with the count of local changes among them, every command once it has ended, and a last line "complete". The datasheet reads each sample from spec/values.csv through that record and refuses a run that is missing, unfinished, garbled or made from other inputs than its own tree. A run over another count of samples than the offset row is taken only for a draft (`--draft`). Where both runs are current and simulate the same netlists, it also requires the tt offset sigma of the two to agree within 0.1 %.
 
 The whole run was not repeated here. A shortened run, `make mismatch MISMATCH_SAMPLES=3` at commit 2218a8b with no local change, gave an offset sigma of 8.241 mV at tt over three samples, equal to the 8.241 mV that `signoff sim signoff/geode_lowpass.toml offset --corner tt_27c_1v80 --samples 3` printed for the same netlists. Its record and outputs are the fixture of the datasheet's tests.
+
+## 15.5 Run on the extracted arrays and buffer
+
+`make mismatch JOBS=2` was run whole at commit 2ee64e8, with no local change in its inputs, on the extracted core, arrays and buffer. The spread of each figure over its 30 samples is listed below.
+
+| figure | corner | mean | sigma | min | max | unit |
+|---|---|---|---|---|---|---|
+| cutoff | tt_27c_1v80 | 97.58 | 1.73 | 94.38 | 100.87 | Hz |
+| cutoff at one tenth of IREF | tt_27c_1v80 | 9.601 | 0.217 | 9.154 | 10.037 | Hz |
+| differential output offset | tt_27c_1v80 | −0.83 | 7.21 | −16.96 | 13.59 | mV |
+| differential output offset | ss_0c_1v62 | −0.74 | 6.97 | −16.07 | 12.97 | mV |
+| differential output offset | ff_70c_1v98 | −0.89 | 7.36 | −17.55 | 13.98 | mV |
+
+The tt offset sigma equals the 7.207 mV of the sign-off's offset row on the same commit, so the two still draw the same samples. The figures differ from those of section 15.3 because the netlists changed twice since (drawn fingers, then the extracted arrays and buffer, whose devices are named in their own way), which gives a fixed seed other draws.
