@@ -106,7 +106,7 @@ The pictures `doc/transconductor.png`, `doc/cap_array.png` and `doc/output_buffe
 
 ## 4. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. A whole `.ci/run` of commit b275cd3, on a clean clone with an empty HOME, took 852 s on 8 cores: 371 pytest cases passed and both configurations ended SIGNOFF PASS, with the figures of section 2. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. A whole `.ci/run` of commit 11cc2cd, on a clean clone with an empty HOME, took 1,284 s on 8 cores: 398 pytest cases passed and all four configurations ended SIGNOFF PASS, with the figures of section 2 to every digit. The targets are listed below.
 
 | target | what it does |
 |---|---|
@@ -117,7 +117,7 @@ The pictures `doc/transconductor.png`, `doc/cap_array.png` and `doc/output_buffe
 | `make sim` | ac and transient benches at tt_27c_1v80 |
 | `make test` | pytest, sign-off, pending list |
 | `make headroom` | unit-pair headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V |
-| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, on the extracted blocks, into `build/crossings/` with its record `run.txt`, outside CI |
+| `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, on the extracted blocks, into `build/crossings/` with its record `run.txt`, outside CI (`JOBS=N` sets the cores of this run, of `make mismatch` and of `make thd-amplitude`, 2 by default) |
 | `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, on the extracted blocks, into `build/mismatch/` with its record, outside CI |
 | `make model-sweep` | the model's bench at tt, ss and ff, then its full THD-against-amplitude sweep and 100-run Monte Carlo into `build/model-sweep/` |
 | `make thd-amplitude` | the transistor-level THD bench at 0.4 V to 1.2 V peak differential at tt, ss and ff, into `build/thd-amplitude/` with its record, outside CI |

@@ -45,4 +45,4 @@ The two blocks' own rows were met at every corner, as listed below, from `signof
 
 ## 45.4 Run times
 
-The filter's whole run took 21 min 55 s of wall time at `-j 4` (79 min of CPU), with 1,259 s for the spec check and 56 s for the two faults, while other runs shared the eight cores. The core's configuration took 4 min 27 s at `-j 1`, and the capacitor array and the buffer 10 s each. The spec check of the baseline took 2,007 s at `-j 2`.
+The filter's whole run took 21 min 55 s of wall time at `-j 4` (79 min of CPU), with 1,259 s for the spec check and 56 s for the two faults, while other runs shared the eight cores. The core's configuration took 4 min 27 s at `-j 1`, and the capacitor array and the buffer 10 s each. The spec check of the baseline took 2,007 s at `-j 2`. A whole `.ci/run` of commit 11cc2cd on a clean clone with an empty HOME took 1,284 s on 8 cores, against 852 s for commit b275cd3 before the blocks were drawn. Its spec check of the filter took 760 s, and it printed the same values.csv as the run of section 45.2 to every digit.
