@@ -3,17 +3,16 @@
 # ============================================================================
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from layout_cases import patched_layout
 
 ROOT   = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "layout"
 WELLS  = ROOT / "ip" / "buffer_wells.spice"
-CASES  = ROOT / "tests" / "cases"
 
 DIODES  = {"dwp": "OUTP", "dwn": "OUTN"}
 PRINTED = re.compile(r"^p-well (OUTP|OUTN): area (\S+) um2, perimeter (\S+) um$")
@@ -125,13 +124,8 @@ def test_missing_inputs_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_grown_pwell_is_caught(tmp_path):
-    copy = tmp_path / "project"
-    (copy / "layout").mkdir(parents=True)
-    for script in ("drawing.py", "output_buffer.py"):
-        shutil.copy(LAYOUT / script, copy / "layout")
-    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / "buffer_pwell_grown.patch")],
-                   cwd=copy, check=True, capture_output=True, text=True)
-    drawn = build(copy / "layout", tmp_path / "grown.gds")
+    folder = patched_layout(tmp_path, "output_buffer.py", "buffer_pwell_grown.patch")
+    drawn = build(folder, tmp_path / "grown.gds")
     found = differences(drawn, junctions(WELLS))
     assert len(found) == 1 and found[0].startswith("OUTN:")
     assert drawn["OUTN"][0] == pytest.approx(drawn["OUTP"][0] + 0.5 * output_buffer.HOLE_H / 1000)

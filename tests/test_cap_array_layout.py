@@ -3,21 +3,19 @@
 # ============================================================================
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
-import gds_boxes
+import layout_cases
 import pytest
-from gds_boxes import LayoutError, overlap
+from layout_cases import LayoutError, overlap, patched_layout
 
 from geode import netlist
 
 ROOT  = Path(__file__).resolve().parents[1]
 GDS   = ROOT / "build" / "gds" / "cap_array.gds"
-CASES = ROOT / "tests" / "cases"
 
 LIMIT_UM = 0.1
 
@@ -32,7 +30,7 @@ LABELS = {(70, 5): "met3", (71, 5): "met4"}
 
 
 def read_boxes(path):
-    return gds_boxes.read_boxes(path, LAYERS, LABELS)
+    return layout_cases.read_boxes(path, LAYERS, LABELS)
 
 
 def touches(first, second):
@@ -160,15 +158,10 @@ def schematic_unit():
 
 
 def patched_array(tmp_path, patch):
-    copy = tmp_path / "project"
-    (copy / "layout").mkdir(parents=True)
-    for script in ("drawing.py", "cap_array.py"):
-        shutil.copy(ROOT / "layout" / script, copy / "layout")
-    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)], cwd=copy,
+    folder = patched_layout(tmp_path, "cap_array.py", patch)
+    subprocess.run([sys.executable, str(folder / "cap_array.py"), "--out", str(tmp_path / "array.gds")],
                    check=True, capture_output=True, text=True)
-    subprocess.run([sys.executable, "layout/cap_array.py", "--out", "array.gds"], cwd=copy,
-                   check=True, capture_output=True, text=True)
-    return copy / "array.gds"
+    return tmp_path / "array.gds"
 
 
 def test_built_array_shares_one_centroid():

@@ -3,22 +3,20 @@
 # ============================================================================
 
 import math
-import shutil
 import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 import gdstk
-import gds_boxes
+import layout_cases
 import pytest
-from gds_boxes import LayoutError, overlap
+from layout_cases import LayoutError, overlap, patched_layout
 
 from geode import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "transconductor.gds"
-CASES = ROOT / "tests" / "cases"
 
 LIMIT_UM = 0.1
 INPUT_L  = 4000         # nm, input and dummy fingers
@@ -38,7 +36,7 @@ BUCKET = 5000
 
 
 def read_boxes(path):
-    return gds_boxes.read_boxes(path, LAYERS, LABELS)
+    return layout_cases.read_boxes(path, LAYERS, LABELS)
 
 
 def buckets(box):
@@ -270,15 +268,10 @@ PAIRS = {f"attenuator {stage} {letter}" for stage in (1, 2) for letter in "abcd"
 
 def patched_core(tmp_path, patch):
     """GDS of the layout script with one of the cases' patches applied."""
-    copy = tmp_path / "project"
-    (copy / "layout").mkdir(parents=True)
-    for script in ("drawing.py", "transconductor.py"):
-        shutil.copy(ROOT / "layout" / script, copy / "layout")
-    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)], cwd=copy,
+    folder = patched_layout(tmp_path, "transconductor.py", patch)
+    subprocess.run([sys.executable, str(folder / "transconductor.py"), "--out", str(tmp_path / "core.gds")],
                    check=True, capture_output=True, text=True)
-    subprocess.run([sys.executable, "layout/transconductor.py", "--out", "core.gds"], cwd=copy,
-                   check=True, capture_output=True, text=True)
-    return copy / "core.gds"
+    return tmp_path / "core.gds"
 
 
 def test_built_core_keeps_its_matching():

@@ -1,11 +1,16 @@
 # ============================================================================
-# gds_boxes.py   Rectangles and labels of a built GDS for the layout tests
+# layout_cases.py   Built GDS and patched layout scripts for the tests
 # ============================================================================
 
+import shutil
+import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import gdstk
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 class LayoutError(Exception):
@@ -49,3 +54,15 @@ def read_boxes(path, layers, labels):
 
 def overlap(first, second):
     return min(first[2], second[2]) - max(first[0], second[0]), min(first[3], second[3]) - max(first[1], second[1])
+
+
+def patched_layout(tmp_path, script, patch):
+    """Folder of a copy of a layout script and the drawing module, with one of
+    the cases' patches applied."""
+    copy = tmp_path / "project"
+    (copy / "layout").mkdir(parents=True)
+    for name in ("drawing.py", script):
+        shutil.copy(ROOT / "layout" / name, copy / "layout")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)], cwd=copy,
+                   check=True, capture_output=True, text=True)
+    return copy / "layout"
