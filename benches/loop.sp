@@ -25,7 +25,8 @@ Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
 Rref  IREF  VSS   1T
 Cref  IREF  VSS   1p
 
-xbias VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS bias_tree
+* powered up at BW = 10
+xbias VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS VSS VDD VSS bias_tree
 
 * inputs at VCM, 10 kOhm per side
 Vcm   CM    0     {vcm}

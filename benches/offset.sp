@@ -4,35 +4,20 @@ Geode-lowpass output offset
 * ============================================================================
 
 .include ../ip/geode_lowpass.spice
+.include $ROOT/benches/filter_fixture.spice
 
-.param vcm  = 1.0
 .param iref = 20n
 
 * ----------------------------------------------------------------------------
-* Fixture
+* Supply and stimulus
 * ----------------------------------------------------------------------------
 
 * supply
 Vdd   VDD   0     {vdd}
-Vss   VSS   0     0
 
-* PTAT reference sunk from the IREF pin
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
-Rref  IREF  VSS   1T
-Cref  IREF  VSS   1p
-
-* inputs at VCM, 10 kOhm per side
-Vcm   CM    0     {vcm}
+* stimulus
 Vsp   SP    CM    0
 Vsn   SN    CM    0
-Rsp   SP    INP   10k
-Rsn   SN    INN   10k
-
-xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
-
-* rated load
-Clp   OUTP  VSS   10p
-Cln   OUTN  VSS   10p
 
 .save v(outp) v(outn) v(iref) v(vdd) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)

@@ -4,8 +4,8 @@ Geode-lowpass power-up from a slow supply
 * ============================================================================
 
 .include ../ip/geode_lowpass.spice
+.include $ROOT/benches/filter_fixture.spice
 
-.param vcm  = 1.0
 .param iref = 20n
 
 * supply ramp: 0 V to base in 100 us, then base to VDD over slow
@@ -16,32 +16,14 @@ Geode-lowpass power-up from a slow supply
 .param slow  = 10m
 
 * ----------------------------------------------------------------------------
-* Fixture
+* Supply and stimulus
 * ----------------------------------------------------------------------------
 
 Vdd   VDD   0     pwl(0 0 100u {min(base, vdd)} {100u + slow} {vdd})
-Vss   VSS   0     0
 
-* PTAT reference sunk from the IREF pin
-* The sink gives up its current as the pin nears VSS, as a real reference
-* does at its compliance.  An ideal sink pulled the pin to -4.2 V while the
-* supply was still too low for the tree to carry 20 nA.
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15*(1 - exp(-max(v(IREF), 0)/0.05))
-Rref  IREF  VSS   1T
-Cref  IREF  VSS   1p
-
-* inputs at VCM, 10 kOhm per side
-Vcm   CM    0     {vcm}
+* stimulus
 Vsp   SP    CM    0
 Vsn   SN    CM    0
-Rsp   SP    INP   10k
-Rsn   SN    INN   10k
-
-xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
-
-* rated load
-Clp   OUTP  VSS   10p
-Cln   OUTN  VSS   10p
 
 .save v(vdd) v(iref) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)

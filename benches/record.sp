@@ -4,36 +4,21 @@ Geode-lowpass output steps on an ECG-like record
 * ============================================================================
 
 .include ../ip/geode_lowpass.spice
+.include $ROOT/benches/filter_fixture.spice
 .include $ROOT/benches/records/ecg.spice
 
-.param vcm  = 1.0
 .param iref = 20n
 
 * ----------------------------------------------------------------------------
-* Fixture
+* Supply and stimulus
 * ----------------------------------------------------------------------------
 
 * supply
 Vdd   VDD   0     {vdd}
-Vss   VSS   0     0
-
-* PTAT reference sunk from the IREF pin
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
-Rref  IREF  VSS   1T
-Cref  IREF  VSS   1p
 
 * record split across the two sides, 10 kOhm per side
-Vcm   CM    0     {vcm}
 Esp   SP    CM    RECORD 0  0.5
 Esn   SN    CM    RECORD 0 -0.5
-Rsp   SP    INP   10k
-Rsn   SN    INN   10k
-
-xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
-
-* rated load
-Clp   OUTP  VSS   10p
-Cln   OUTN  VSS   10p
 
 .save v(outp) v(outn) v(sp) v(sn) v(iref) v(vdd) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)

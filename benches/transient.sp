@@ -4,39 +4,24 @@ Geode-lowpass two-tone transient
 * ============================================================================
 
 .include ../ip/geode_lowpass.spice
+.include $ROOT/benches/filter_fixture.spice
 
-.param vcm  = 1.0
 .param iref = 20n
 .param passed  = 10
 .param stopped = 1k
 
 * ----------------------------------------------------------------------------
-* Fixture
+* Supply and stimulus
 * ----------------------------------------------------------------------------
 
 * supply ramp
 Vdd   VDD   0     pwl(0 0 100u {vdd})
-Vss   VSS   0     0
-
-* PTAT reference sunk from the IREF pin
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
-Rref  IREF  VSS   1T
-Cref  IREF  VSS   1p
 
 * two tones of 0.1 V peak differential, 10 kOhm per side
-Vcm   CM    0     {vcm}
 Vsp   SP    SP1   sin(0  0.05 {passed})
 Vsp1  SP1   CM    sin(0  0.05 {stopped})
 Vsn   SN    SN1   sin(0 -0.05 {passed})
 Vsn1  SN1   CM    sin(0 -0.05 {stopped})
-Rsp   SP    INP   10k
-Rsn   SN    INN   10k
-
-xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
-
-* rated load
-Clp   OUTP  VSS   10p
-Cln   OUTN  VSS   10p
 
 * ----------------------------------------------------------------------------
 * Ideal 100 Hz Butterworth

@@ -7,17 +7,17 @@
 .include output_buffer.spice
 .include buffer_wells.spice
 
-.subckt geode_lowpass VDD VSS INP INN OUTP OUTN IREF
+.subckt geode_lowpass VDD VSS INP INN OUTP OUTN IREF PD BW1 BW0
 
 * shared bias
-xbias    VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS bias_tree
+xbias    VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS PD BW1 BW0 bias_tree
 
 * matched sides
 xsidep   VDD VSS INP OUTFP IB1 IB2 PCAS biquad
 xsiden   VDD VSS INN OUTFN IB3 IB4 PCAS biquad
 
-* output followers, powered up until the IP has its PD pin
-xbuffer  VDD VSS OUTFP OUTFN OUTP OUTN IBUF VSS output_buffer
+* output followers
+xbuffer  VDD VSS OUTFP OUTFN OUTP OUTN IBUF PD output_buffer
 xwells   VDD OUTP OUTN buffer_wells
 
 .ends geode_lowpass

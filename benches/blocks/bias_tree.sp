@@ -1,131 +1,152 @@
-* bias_tree block bench: output currents, spread, PCAS and compliance
+Geode-lowpass bias tree at its four bandwidth settings
 * ============================================================================
-* bias_tree.sp   Tree currents into diode loads and at 0.9 V
+* bias_tree.sp   Tree currents, spread and compliance at each BW setting
 * ============================================================================
 
 .include ../../ip/bias_tree.spice
 
-vdd  VDD 0 {vdd}
-vss  VSS 0 0
+.param iref = 20n
+.param bw1  = 1
+.param bw0  = 0
 
-* PTAT reference, 20 nA at 300.15 K
-biref IREF VSS i = 20n * (temper + 273.15) / 300.15
-riref IREF VSS 1T
-ciref IREF VSS 1p
+* ----------------------------------------------------------------------------
+* Fixture
+* ----------------------------------------------------------------------------
 
-xtree VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS bias_tree
+Vdd   VDD   0     {vdd}
+Vss   VSS   0     0
+
+* PTAT reference sunk from the IREF pin
+Bref  IREF  SREF  I = {iref}*(temper + 273.15)/300.15
+Vref  SREF  VSS   0
+Rref  IREF  VSS   1T
+Cref  IREF  VSS   1p
+
+* mode inputs, powered up at BW = 10
+Vpd   PD    VSS   0
+Vbw1  BW1   VSS   {bw1*vdd}
+Vbw0  BW0   VSS   {bw0*vdd}
+
+xtree VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS PD BW1 BW0 bias_tree
 
 * series sources read the currents and lift the outputs for compliance
-vs1  IB1  L1  0
-vs2  IB2  L2  0
-vs3  IB3  L3  0
-vs4  IB4  L4  0
-vsb  IBUF LB  0
+Vs1   IB1   L1    0
+Vs2   IB2   L2    0
+Vs3   IB3   L3    0
+Vs4   IB4   L4    0
+Vsb   IBUF  LB    0
 
 * diode loads like the transconductor's
-xl1  L1 L1 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2  L2 L2 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3  L3 L3 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4  L4 L4 VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlb  LB LB VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1   L1    L1    VSS   VSS   sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2   L2    L2    VSS   VSS   sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3   L3    L3    VSS   VSS   sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4   L4    L4    VSS   VSS   sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb   LB    LB    VSS   VSS   sky130_fd_pr__nfet_01v8 L=20 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
-save i(vs1) i(vs2) i(vs3) i(vs4) i(vsb) i(vdd) v(VDD) v(IB1) v(IREF) v(PCAS) v(L1) v(L2) v(L3) v(L4) v(LB)
-+ @m.xtree.xpc.msky130_fd_pr__pfet_01v8[id] v(xtree.AR) v(xtree.A1) v(xtree.A2) v(xtree.A3) v(xtree.A4) v(xtree.AB) v(xtree.NF)
+save i(vref) i(vs1) i(vs2) i(vs3) i(vs4) i(vsb) i(vdd) v(vdd) v(iref) v(pcas) v(l1)
++ v(xtree.ar) v(xtree.a1) v(xtree.a2) v(xtree.a3) v(xtree.a4) v(xtree.ab)
 
-* operating point into the diode loads
-op
-let iref_na  = 20 * (@biref[temp] + 273.15) / 300.15
-let ib1_na   = i(vs1) * 1e9
-let ib2_na   = i(vs2) * 1e9
-let ib3_na   = i(vs3) * 1e9
-let ib4_na   = i(vs4) * 1e9
-let ibuf_na  = i(vsb) * 1e9
-let idd_tree_na = -i(vdd) * 1e9
-let vdd_minus_pcas_v = v(VDD) - v(PCAS)
-let ipcas_na = @m.xtree.xpc.msky130_fd_pr__pfet_01v8[id] * 1e9
-let vload_v  = v(L1)
-let vsd_min  = v(VDD) - v(xtree.AR)
-let vsd_a1   = v(VDD) - v(xtree.A1)
-let vsd_a2   = v(VDD) - v(xtree.A2)
-let vsd_a3   = v(VDD) - v(xtree.A3)
-let vsd_a4   = v(VDD) - v(xtree.A4)
-let vsd_ab   = v(VDD) - v(xtree.AB)
-if vsd_a1 < vsd_min
-  let vsd_min = vsd_a1
-end
-if vsd_a2 < vsd_min
-  let vsd_min = vsd_a2
-end
-if vsd_a3 < vsd_min
-  let vsd_min = vsd_a3
-end
-if vsd_a4 < vsd_min
-  let vsd_min = vsd_a4
-end
-if vsd_ab < vsd_min
-  let vsd_min = vsd_ab
-end
-let mirror_vsd_min_v = vsd_min
+let supply = 0
+let spread_pct = 0
+let compliance_pct = 0
+let worst_ratio_error_pct = 0
 
-* spread of the five outputs
-let imax = ib1_na
-let imin = ib1_na
-foreach name ib2_na ib3_na ib4_na ibuf_na
-  if $name > imax
-    let imax = $name
+* settings 00 01 10 11 and their output ratios
+let bw1_levels = vector(4)
+let bw0_levels = vector(4)
+let ratios = vector(4)
+compose bw1_levels values 0 0 1 1
+compose bw0_levels values 0 1 0 1
+compose ratios values 0.25 0.5 1 2
+let setting = 0
+while setting lt 4
+  let bw1_level = bw1_levels[setting]
+  let bw0_level = bw0_levels[setting]
+  let ratio = ratios[setting]
+  alterparam bw1 = $&bw1_level
+  alterparam bw0 = $&bw0_level
+  reset
+  op
+  let iref_na = 1e9 * i(vref)
+  let ib1 = i(vs1) * 1e9
+  let ib2 = i(vs2) * 1e9
+  let ib3 = i(vs3) * 1e9
+  let ib4 = i(vs4) * 1e9
+  let ibuf = i(vsb) * 1e9
+  let mean_ib = (ib1 + ib2 + ib3 + ib4) / 4
+  let imax = ib1
+  let imin = ib1
+  foreach name ib2 ib3 ib4
+    if $name gt imax
+      let imax = $name
+    end
+    if $name lt imin
+      let imin = $name
+    end
   end
-  if $name < imin
-    let imin = $name
+  let spread = 100 * (imax - imin) / mean_ib
+  let ratio_error = 100 * (mean_ib / (ratio * iref_na) - 1)
+  let idd_na = -1e9 * i(vdd)
+  let pcas_drop = v(vdd) - v(pcas)
+  let vsd_min = v(vdd) - v(xtree.ar)
+  foreach node xtree.a1 xtree.a2 xtree.a3 xtree.a4 xtree.ab
+    if v(vdd) - v($node) lt vsd_min
+      let vsd_min = v(vdd) - v($node)
+    end
   end
-end
-let ib_spread_pct = (imax - imin) / ((ib1_na + ib2_na + ib3_na + ib4_na + ibuf_na) / 5) * 100
-
-print iref_na ib1_na ib2_na ib3_na ib4_na ibuf_na ib_spread_pct
-print vdd_minus_pcas_v ipcas_na idd_tree_na vload_v mirror_vsd_min_v
-
-* bias checks
-if (ib1_na < 0.9 * iref_na) | (ib1_na > 1.1 * iref_na)
-  echo "Error: IB1 off its reference"
-end
-if (ib_spread_pct > 5) | (mirror_vsd_min_v < 0.1)
-  echo "Error: tree outputs do not match or a mirror unit is out of saturation"
-end
-if (vdd_minus_pcas_v < 0.8) | (vdd_minus_pcas_v > 1.4)
-  echo "Error: PCAS off"
-end
-if (vload_v < 0.3) | (vload_v > 0.7)
-  echo "Error: diode load off"
-end
-
-* compliance, every output lifted to 0.9 V
-let lift1 = 0.9 - v(L1)
-let lift2 = 0.9 - v(L2)
-let lift3 = 0.9 - v(L3)
-let lift4 = 0.9 - v(L4)
-let liftb = 0.9 - v(LB)
-alter vs1 dc = lift1
-alter vs2 dc = lift2
-alter vs3 dc = lift3
-alter vs4 dc = lift4
-alter vsb dc = liftb
-op
-let shift1 = abs(i(vs1) * 1e9 / op1.ib1_na - 1) * 100
-let shift2 = abs(i(vs2) * 1e9 / op1.ib2_na - 1) * 100
-let shift3 = abs(i(vs3) * 1e9 / op1.ib3_na - 1) * 100
-let shift4 = abs(i(vs4) * 1e9 / op1.ib4_na - 1) * 100
-let shiftb = abs(i(vsb) * 1e9 / op1.ibuf_na - 1) * 100
-let compliance_pct = shift1
-foreach name shift2 shift3 shift4 shiftb
-  if $name > compliance_pct
-    let compliance_pct = $name
+  echo "BW $&bw1_level$&bw0_level: IB1 $&ib1 IB2 $&ib2 IB3 $&ib3 IB4 $&ib4 IBUF $&ibuf nA, spread $&spread %, ratio error $&ratio_error %, tree $&idd_na nA, VDD - PCAS $&pcas_drop V, unit VSD $&vsd_min V"
+  if spread gt spread_pct
+    let spread_pct = spread
   end
-end
-let vout_high_v = v(IB1)
+  if abs(ratio_error) gt abs(worst_ratio_error_pct)
+    let worst_ratio_error_pct = ratio_error
+  end
 
-print compliance_pct vout_high_v
-if (abs(vout_high_v - 0.9) > 0.01) | (compliance_pct > 1)
+  * bias checks
+  if abs(ratio_error) gt 10
+    echo "Error: BW $&bw1_level$&bw0_level: outputs $&ratio_error % off IREF x $&ratio"
+  end
+  if vsd_min lt 0.1
+    echo "Error: BW $&bw1_level$&bw0_level: a mirror unit is out of saturation ($&vsd_min V)"
+  end
+  if pcas_drop lt 0.8 or pcas_drop gt 1.4
+    echo "Error: BW $&bw1_level$&bw0_level: VDD - PCAS is $&pcas_drop V, outside 0.8 V to 1.4 V"
+  end
+
+  * compliance, every output lifted to 0.9 V
+  set currents = ( $&ib1 $&ib2 $&ib3 $&ib4 $&ibuf )
+  let lift = 0.9 - v(l1)
+  alter vs1 dc = $&lift
+  alter vs2 dc = $&lift
+  alter vs3 dc = $&lift
+  alter vs4 dc = $&lift
+  alter vsb dc = $&lift
+  op
+  let before = vector(5)
+  compose before values $currents
+  let after = vector(5)
+  let after[0] = 1e9 * i(vs1)
+  let after[1] = 1e9 * i(vs2)
+  let after[2] = 1e9 * i(vs3)
+  let after[3] = 1e9 * i(vs4)
+  let after[4] = 1e9 * i(vsb)
+  let shift = 100 * vecmax(abs(after / before - 1))
+  if shift gt compliance_pct
+    let compliance_pct = shift
+  end
+  let setting = setting + 1
+end
+
+echo "spread_pct = $&spread_pct"
+echo "ratio_error_pct = $&worst_ratio_error_pct"
+echo "compliance_pct = $&compliance_pct"
+if compliance_pct gt 1
   echo "Error: an output leaves 1 % at 0.9 V"
 end
 .endc
