@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/geode_lowpass.toml
 TYPICAL := tt_27c_1v80
-DRAWN   := transconductor cap_array output_buffer
+DRAWN   := transconductor cap_array output_buffer bias_tree
 GDS     := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all build tables sim test pytest signoff pending headroom clean

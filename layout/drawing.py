@@ -116,6 +116,21 @@ class Drawing:
         self.box("npc", left - 100, y - 185, right + 100, y + 185)
         self.box("li", left - 80, y - 85, right + 80, y + 85)
 
+    def pad(self, x0, x1, y):
+        """Horizontal contact row centred on y across a vertical strip from x0 to x1, up to met1."""
+        left, _, right, _ = self.cuts("licon", CUT, CUT, x0 + 60, y - 85, x1 - 60, y + 85)
+        self.box("li", left - 80, y - 85, right + 80, y + 85)
+        left, _, right, _ = self.cuts("mcon", CUT, 190, left - 80, y - 85, right + 80, y + 85)
+        self.box("met1", left - 60, y - 115, right + 60, y + 115)
+
+    def side_head(self, x, y0, y1):
+        """Column of poly contacts at x on a horizontal gate from y0 to y1, up to met1."""
+        _, bottom, _, top = self.cuts("licon", CUT, CUT, x - 85, y0 + 80, x + 85, y1 - 80)
+        self.box("npc", x - 185, bottom - 100, x + 185, top + 100)
+        self.box("li", x - 85, bottom - 80, x + 85, top + 80)
+        _, bottom, _, top = self.cuts("mcon", CUT, 190, x - 85, bottom - 80, x + 85, top + 80)
+        self.box("met1", x - 115, bottom - 60, x + 115, top + 60)
+
     def tap_row(self, kind, x0, x1, y, rail=False):
         """Substrate (p) or well (n) tap row centred on y, li1 along it."""
         self.box("tap", x0, y - 200, x1, y + 200)
