@@ -18,9 +18,6 @@ Vdd   VDD   0     {vdd}
 Vsp   SP    CM    dc 0 ac 0.5
 Vsn   SN    CM    dc 0 ac 0.5 180
 
-.save v(outp) v(outn) v(iref) v(vdd) v(cm) i(vdd)
-.save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
-
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------

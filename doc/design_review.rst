@@ -15,9 +15,9 @@ found in the review of the drawn core, the model and the datasheet, which
 worked from the GDS, the extracted netlist and the run folders of a
 clean-clone CI run. DR20 to DR22 came from the review of the plan to draw
 the remaining blocks and add the power-down and bandwidth modes, before any
-of it was built. This table holds the parts of them that the drawn
-capacitor array and output buffer carry. The power-down rows of DR20 are
-built with the modes and stand in the pending list until then. The last
+of it was built, and DR23 and DR24 from the same review. All five are
+built: the capacitor arrays, the buffer and the bias tree are drawn and the
+IP has its power-down and bandwidth select. The last
 column names the bench, row or test of this project that covers each
 finding, and whether that cover runs in CI.
 
@@ -276,15 +276,18 @@ The findings, their severity and their fixes are listed in the table below.
      - high
      - Each follower's drain is opened by a pfet_01v8 (W = 1 um, L = 1 um)
        on PD, and each output is pulled to VSS by a long nfet_01v8
-       (W = 0.42 um, L = 8 um) on PD. Both are drawn in the buffer now, and
-       the top level ties PD low until the IP has its PD pin. Found in the
-       review of the plan beyond the specification.
+       (W = 0.42 um, L = 8 um) on PD. Both are drawn in the buffer and
+       driven from the IP's PD pin. Found in the review of the plan beyond
+       the specification.
      - LVS of the drawn buffer (``signoff run signoff/output_buffer.toml``)
        and the row ``follower_gain`` with PD low, at every corner in CI. The
        buffer bench voids its run where the drain switch drops more than
-       5 mV or either switch leaks more than 40 pA. The power-down current
-       row is not built yet and stands in the pending list
-       (``power_down_and_bandwidth_select``).
+       5 mV or either switch leaks more than 40 pA. The rows
+       ``power_down_current`` (at most 100 nA at every corner) and
+       ``power_down_current_typical`` (at most 10 nA at tt) of the
+       ``powerdown`` bench, read after PD has been high for 10 ms to 12 ms
+       of a run that was settled before, in CI. The same bench voids its
+       run where either output is more than 50 mV from VSS.
    * - DR21
      - The buffer drawn as a block of its own. Magic's sky130A extraction
        has no p-well to deep n-well junction, so the schematic's two diodes
@@ -318,6 +321,50 @@ The findings, their severity and their fixes are listed in the table below.
        reads, and ``tests/test_cap_array_layout.py`` in CI, which checks the
        four strips on VSS around the units and the common centroid of C1
        and C2.
+   * - DR23
+     - PD high with the bench's ideal 20 nA sink at IREF. A pfet-only switch
+       lets the pin run far below VSS through the 1 TΩ of the bench, an
+       nfet switch forward-biases its drain junction and injects the sink's
+       current into the substrate, and every deck's pin check voids the
+       run. If only the legs turn off, IB1 to IB4 decay through their
+       diodes and the current read depends on when it is read.
+     - medium
+     - In power-down a long nfet_01v8 clamps the IREF pin to VSS and a
+       pass gate parts the pin from the tree's gate line. The gate line and
+       PCAS are pulled to VDD, and IB1 to IB4, IBUF and the PCAS
+       generator's line to VSS, each by a long switch (W = 0.42 um,
+       L = 8 um). Every filter deck's reference is the compliance sink of
+       the power-up bench, which gives up its current as the pin nears VSS.
+       The power-down bench reads the current with gmin at 1 fS and
+       subtracts the rise of the same reading with gmin doubled. Found in
+       the review of the plan beyond the specification.
+     - The rows ``power_down_current``, ``power_down_current_typical`` and
+       ``wake_up`` of the ``powerdown`` bench, in CI. The bench voids its
+       run where the IREF pin leaves VSS by more than 50 mV while PD is
+       high.
+   * - DR24
+     - The tree's planned row, a spread of IB1 to IB4 of at most 1 %. With
+       mismatch one seed passes it 41 % of the time, and without mismatch
+       the legs are identical, so it tests neither the units nor the
+       bandwidth switches.
+     - medium
+     - The tree's configuration holds the systematic spread of IB1 to IB4
+       on the extracted tree, at most 0.25 % at every BW setting, and its
+       bench voids a run whose mean output is more than 10 % off IREF
+       times the setting's ratio. The random match is a project row of the
+       filter's configuration: the sigma of each output's own error over 30
+       fixed seeds, at most 1 %. A leg's own error is its deviation from
+       the mean of the five equal outputs times the square root of 5/4. The
+       reference leg's error, common to every output, moves the cutoff as
+       IREF does and is printed beside it for each setting. Found in the
+       review of the plan beyond the specification.
+     - The row ``spread`` of ``signoff run signoff/bias_tree.toml`` at
+       every corner, with its planted fault ``unit_on_wrong_leg``, and the
+       rows ``tree_match_ib1`` to ``tree_match_ibuf`` of the filter, in
+       CI. The bandwidth switches are covered by the rows
+       ``cutoff_25hz``, ``cutoff_50hz`` and ``cutoff_200hz``, and the
+       planted fault ``bandwidth_switch_gate`` (the BW0 switch of the
+       reference leg on BW1) fails ``cutoff_50hz``, in CI.
 
 3. Remarks on the plan
 ======================
@@ -342,3 +389,18 @@ from NB. The excess is taken from the main pair, so the cutoff falls about
 No row is missed, and the design is left as it is. Taking the return from
 PCAS, or cascoding the feed leg while it still conducts with PCAS at VDD,
 would remove the term.
+
+The plan suggested a decode in which BW0 halves the reference leg and BW1
+quadruples the output groups. The tree switches its reference leg alone
+instead (32, 16, 8 and 4 units at BW = 00, 01, 10 and 11), so every output
+keeps its eight units at every setting and the four select switches carry
+the reference current only. No output leg then loses matched area at the
+low settings, and no inverted select line is needed. The reference cascode
+is four times as wide as an output cascode, so that it runs at the outputs'
+density of the 25 Hz setting and every unit keeps at least 0.14 V across
+it at all four.
+
+The plan put the tree's random match at 0.56 % a leg. Against IREF, which
+adds the reference leg's error, the kit gives each output about 0.85 % at
+BW = 10 over 30 seeds, and the rows hold each output's own error instead,
+as the plan's figure does.
