@@ -11,12 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from geode import measure
+from geode.parameters import BANDWIDTHS, SIGNOFF_BANDWIDTH
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 IP    = ROOT / "ip"
 
 VCM_V           = 1.0
+IREF_A          = 20e-9
 CM_SPAN_V       = 0.8
 CM_STEP_V       = 0.05
 GM_STEP_V       = 1e-3
@@ -70,6 +72,22 @@ def corner_from_environment(environment=None):
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def reference_current(temp_c):
+    """Current sunk from IREF by the decks' PTAT reference, 20 nA at 27 C."""
+    return IREF_A * (temp_c + 273.15) / 300.15
+
+
+def at_bandwidth(corner, bandwidth):
+    """The corner at one bandwidth setting.  The sign-off's setting runs in
+    the corner's own folder and every other setting in a folder bwXX of it."""
+    if bandwidth not in BANDWIDTHS:
+        raise ValueError(f"no bandwidth setting '{bandwidth}'")
+    folder = Path(corner["folder"])
+    if bandwidth != SIGNOFF_BANDWIDTH:
+        folder = folder / f"bw{bandwidth}"
+    return dict(corner, folder=folder, bandwidth=bandwidth)
 
 
 def common_mode_levels(vdd_v, vcm_v=VCM_V):
@@ -151,7 +169,8 @@ def fill(template, fields):
 
 def filter_subcircuits():
     """Biquad and top level of the filter, without the includes that would
-    bring the schematic core back in place of the extracted one."""
+    bring the schematic core back in place of the extracted one.  The deck
+    includes the buffer's wells cell itself."""
     parts = []
     for name in ("biquad.spice", "geode_lowpass.spice"):
         lines = (IP / name).read_text().splitlines()
@@ -388,6 +407,15 @@ def deck_fields(corner, **more):
     return base
 
 
+def bias_fields(corner):
+    """Reference current and the levels of BW1 and BW0, in units of VDD, of
+    a deck with the bias tree."""
+    bandwidth = corner["bandwidth"]
+    if bandwidth not in BANDWIDTHS:
+        raise ValueError(f"no bandwidth setting '{bandwidth}'")
+    return {"IREF": f"{IREF_A:g}", "BW1": bandwidth[0], "BW0": bandwidth[1]}
+
+
 def read_noise(work):
     frequency, density = measure.read_columns(work / "noise.txt", 2)
     power = density ** 2
@@ -413,7 +441,7 @@ def pair_cell(template, name, corner, levels, **more):
     current and tail current over the common mode, and input-referred noise
     in unity feedback."""
     offsets = surface_offsets()
-    fields = deck_fields(corner, **path_fields(levels, offsets), **more)
+    fields = deck_fields(corner, **bias_fields(corner), **path_fields(levels, offsets), **more)
     work, log = run_deck(template, name, fields, corner["folder"])
     check_temperature(name, log, corner)
     check_follower(name, log)
@@ -439,12 +467,13 @@ def transconductor(corner, levels):
     and the differential input."""
     name = "transconductor"
     offsets = surface_offsets()
-    fields = deck_fields(corner, **path_fields(levels, offsets))
+    fields = deck_fields(corner, **bias_fields(corner), **path_fields(levels, offsets))
     work, log = run_deck("transconductor.sp", name, fields, corner["folder"])
     check_follower(name, log)
     values = printed_values(log, ["ib1_a", "ib2_a", "ib3_a", "ib4_a", "ibuf_a", "cin_f", "cout_f",
                                   "core_delay_s"])
-    bias = {"ib_a": [values[f"ib{index}_a"] for index in range(1, 5)], "ibuf_a": values["ibuf_a"]}
+    bias = {"iref_a": reference_current(corner["temp_c"]),
+            "ib_a": [values[f"ib{index}_a"] for index in range(1, 5)], "ibuf_a": values["ibuf_a"]}
     if min(bias["ib_a"] + [bias["ibuf_a"]]) <= 0:
         raise ValueError("a bias tree output carries no current")
 
@@ -479,8 +508,8 @@ def transconductor(corner, levels):
 def output_buffer(corner, levels):
     """Differential gain, one follower's DC transfer over the common-mode
     levels in 10 mV steps, and noise."""
-    fields = deck_fields(corner, LEVEL_LOW=f"{levels[0]:.6g}", LEVEL_HIGH=f"{levels[-1]:.6g}",
-                         LEVEL_STEP=f"{FOLLOWER_STEP_V:g}")
+    fields = deck_fields(corner, **bias_fields(corner), ROOT=ROOT, LEVEL_LOW=f"{levels[0]:.6g}",
+                         LEVEL_HIGH=f"{levels[-1]:.6g}", LEVEL_STEP=f"{FOLLOWER_STEP_V:g}")
     work, _ = run_deck("output_buffer.sp", "output_buffer", fields, corner["folder"])
     vd, outp, outn = measure.read_columns(work / "transfer.txt", 3)
     gain = slope_at(vd, outp - outn, 0.0)
@@ -506,8 +535,8 @@ def filter_reference(corner):
     """Cutoff and 1 Hz gain of the transistor-level filter, fixture as the ac bench."""
     # The run's .spiceinit is kept here, so that the figures are exactly those
     # of the ac bench (without it the cutoff moves by 0.05 % at 0 C and 70 C).
-    _, log = run_deck("filter.sp", "filter", deck_fields(corner, SUBCIRCUITS=filter_subcircuits()),
-                      corner["folder"], spiceinit=True)
+    fields = deck_fields(corner, **bias_fields(corner), ROOT=ROOT, SUBCIRCUITS=filter_subcircuits())
+    _, log = run_deck("filter.sp", "filter", fields, corner["folder"], spiceinit=True)
     values = printed_values(log, ["cutoff_hz", "gain_1hz_db"])
     if values["cutoff_hz"] <= 0:
         raise ValueError(f"filter cutoff is {values['cutoff_hz']:.4g} Hz")
@@ -518,8 +547,12 @@ def filter_reference(corner):
 # Parameter set
 # ----------------------------------------------------------------------------
 
-def characterise(corner):
-    """Parameter set of the model and the transistor-level reference at one corner."""
+def characterise(corner, bandwidth=SIGNOFF_BANDWIDTH, capacitor_values=None):
+    """Parameter set of the model and the transistor-level reference at one
+    corner and one bandwidth setting.  Every block that the tree feeds runs
+    at the setting's currents.  The capacitors do not depend on the setting,
+    so the values of another setting's run can be passed on."""
+    corner = at_bandwidth(corner, bandwidth)
     levels = common_mode_levels(corner["vdd_v"])
     bias, attenuator, core = transconductor(corner, levels)
     parameters = {
@@ -528,6 +561,7 @@ def characterise(corner):
         "vdd_v":          corner["vdd_v"],
         "temp_c":         corner["temp_c"],
         "vcm_v":          VCM_V,
+        "bandwidth":      bandwidth,
         "bias_tree":      bias,
         "unit_pair_50":   pair_cell("unit_pair.sp", "unit_pair_50", corner, levels, AREA=50),
         "unit_pair_200":  pair_cell("unit_pair.sp", "unit_pair_200", corner, levels, AREA=200),
@@ -535,6 +569,6 @@ def characterise(corner):
         "attenuator":     attenuator,
         "transconductor": core,
         "output_buffer":  output_buffer(corner, levels),
-        "capacitors":     capacitors(corner),
+        "capacitors":     capacitor_values or capacitors(corner),
     }
     return parameters, filter_reference(corner)

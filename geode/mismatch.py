@@ -34,6 +34,16 @@ PFET_SLOPE_N       = 2.25
 RETURN_SHARE = 0.25
 FEED_SHARE   = 0.25
 
+# Reference groups of the bias tree that each bandwidth setting switches in.
+# Every output group holds OUTPUT_UNITS units of the reference's size.
+REFERENCE_GROUPS = {
+    "00": ("xmr", "xmrh", "xmrq", "xmrb"),
+    "01": ("xmr", "xmrq"),
+    "10": ("xmr", "xmrh"),
+    "11": ("xmr",),
+}
+OUTPUT_UNITS = 8
+
 
 def threshold_sigma_v(kind, w_um, l_um):
     """Kit threshold sigma of one device.  The nfet_01v8 card multiplies its
@@ -180,11 +190,32 @@ def transconductor(ledger, path, ib, iref, pcas):
     return log_gm, offset
 
 
+def reference_leg(ledger, iref, slope):
+    """Relative error of the reference leg at the parameter set's bandwidth
+    setting, the area-weighted mean of the errors of its active groups.
+    Every unit carries the current of an output unit, iref / 8."""
+    bandwidth = ledger.params.bandwidth
+    if bandwidth not in REFERENCE_GROUPS:
+        raise ValueError(f"no reference groups for BW = {bandwidth}")
+    groups = [(stem, ledger.group("bias_tree", stem)) for stem in REFERENCE_GROUPS[bandwidth]]
+    units = sum(group.count for _, group in groups)
+    expected = OUTPUT_UNITS / ledger.params.bandwidth_ratio
+    if abs(units - expected) > 1e-9:
+        raise ValueError(f"the reference of BW = {bandwidth} holds {units} units, "
+                         f"and its share of IREF needs {expected:g}")
+    area = sum(group.area_um2 for _, group in groups)
+    unit_a = iref / OUTPUT_UNITS
+    return combine(*[(group.area_um2 / area,
+                      ledger.error("xbias", "bias_tree", stem, unit_a * group.count, slope)[0])
+                     for stem, group in groups])
+
+
 def bias_tree(ledger, iref):
     """Relative errors of IB1 to IB4 and of the current behind PCAS, each
-    output's group against the reference leg's."""
+    output's group against the reference leg's.  iref is the output current
+    at the setting."""
     slope = ledger.params.main_ota.slope_n
-    reference, _ = ledger.error("xbias", "bias_tree", "xmr", iref, slope)
+    reference = reference_leg(ledger, iref, slope)
     feeds = [combine((1.0, ledger.error("xbias", "bias_tree", f"xm{index}", iref, slope)[0]),
                      (-1.0, reference)) for index in range(1, 5)]
     pcas_feed = combine((1.0, ledger.error("xbias", "bias_tree", "xmf", iref / 2, slope)[0]),

@@ -181,16 +181,25 @@ def noise_budget(params, low_hz=0.1, high_hz=1000.0):
 # ----------------------------------------------------------------------------
 # The core's current comes from the large-signal cells, scaled to Gm at its
 # centre.  Both sides are integrated by fixed-step RK4 from their linear
-# steady state, so that one period of 25 Hz settles what is left, about 15
-# time constants of the 100 Hz poles.  Each side's output then passes through
-# its follower's DC transfer.
+# steady state, so that one period of the tone settles what is left, about
+# 15 time constants of the poles (25 Hz against 100 Hz at BW = 10, and both
+# in proportion at the other settings).  Each side's output then passes
+# through its follower's DC transfer.
 
 AMPLITUDE_RANGE_V   = (0.05, 1.2)
+TONE_HZ             = 25.0
 STEPS_PER_PERIOD    = 250
 SETTLING_PERIODS    = 1
 RECORD_PERIODS      = 1
 HARMONICS           = 9
 AMPLITUDE_TOLERANCE = 1e-3
+
+
+def tone_hz(params, frequency_hz=None):
+    """Frequency of the distortion tone, 25 Hz at BW = 10 and in proportion
+    to the setting's share of IREF otherwise, so that the tone keeps its
+    place in the passband at every setting."""
+    return TONE_HZ * params.bandwidth_ratio if frequency_hz is None else frequency_hz
 
 
 def transconductor_current(params, vd, vcm_v=None, vout_v=None):
@@ -202,11 +211,12 @@ def transconductor_current(params, vd, vcm_v=None, vout_v=None):
     return core(np.asarray(vd, dtype=float), level, output)
 
 
-def hd3_pct(params, amplitude_v, frequency_hz=25.0):
+def hd3_pct(params, amplitude_v, frequency_hz=None):
     """Third harmonic of the ideal tanh cascade, to third order.  Each core
     is Gm (v - k v^3), k = 1 / (3 s^2), s = 2 n UT / (a1 a2) of the main pair.
     gm1's input E1 = (1 - H) A/2 and gm2's E2 = (HX - H) A/2 give k E^3 / 4 at
     3 f, carried out by H and by gm2's own transfer."""
+    frequency_hz = tone_hz(params, frequency_hz)
     a1, a2 = attenuator_ratios(params)
     scale = 2.0 * params.main_ota.slope_n * params.thermal_voltage_v / (a1 * a2)
     k = 1.0 / (3.0 * scale ** 2)
@@ -219,14 +229,14 @@ def hd3_pct(params, amplitude_v, frequency_hz=25.0):
     return 100.0 * np.abs(harmonic) / np.abs(amplitude / 2.0 * signal)
 
 
-def common_mode_swing(params, frequency_hz=25.0):
+def common_mode_swing(params, frequency_hz=None):
     """Peak common-mode excursion of either core per volt of peak differential
     input, (IN + OUT)/2 and (X + OUT)/2 of one side in the linear response."""
-    signal, _, node_x = nominal_transfers(params, frequency_hz)
+    signal, _, node_x = nominal_transfers(params, tone_hz(params, frequency_hz))
     return max(abs(1.0 + signal), abs(node_x + signal)) / 4.0
 
 
-def largest_amplitude_v(params, frequency_hz=25.0):
+def largest_amplitude_v(params, frequency_hz=None):
     """Largest peak differential input whose core input common modes stay
     inside the gm_cm table, and at most the top of the amplitude range."""
     table = params.transconductor.gm_cm.x
@@ -273,22 +283,23 @@ def differential_record(params, amplitudes_v, frequency_hz):
     return buffered[..., 0] - buffered[..., 1]
 
 
-def thd_sweep(params, amplitudes_v, frequency_hz=25.0):
+def thd_sweep(params, amplitudes_v, frequency_hz=None):
     """THD in percent of the differential output at each peak differential
     input amplitude."""
-    record = differential_record(params, amplitudes_v, frequency_hz)
+    record = differential_record(params, amplitudes_v, tone_hz(params, frequency_hz))
     return harmonic_distortion_pct(record, RECORD_PERIODS, HARMONICS)
 
 
-def thd_pct(params, amplitude_v, frequency_hz=25.0):
+def thd_pct(params, amplitude_v, frequency_hz=None):
     return float(thd_sweep(params, [amplitude_v], frequency_hz)[0])
 
 
-def amplitude_at_thd(params, limit_pct=1.0, frequency_hz=25.0):
+def amplitude_at_thd(params, limit_pct=1.0, frequency_hz=None):
     """Peak differential amplitude at limit_pct THD, by bisection between the
     bottom of the amplitude range and the largest characterised amplitude.
     Returns (amplitude, reached).  Where THD stays below the limit up to that
     largest amplitude, reached is False and the amplitude is only a bound."""
+    frequency_hz = tone_hz(params, frequency_hz)
     low = AMPLITUDE_RANGE_V[0]
     high = largest_amplitude_v(params, frequency_hz)
     if high <= low:

@@ -4,21 +4,44 @@
 
 import json
 import math
+import os
 import subprocess
 import sys
 
 import numpy as np
 
 from geode import characterise, model
-from geode.parameters import load_parameters
+from geode.parameters import BANDWIDTHS, SIGNOFF_BANDWIDTH, load_parameters
 
 THD_AMPLITUDE_V  = 0.4
-THD_FREQUENCY_HZ = 25.0
 THD_LIMIT_PCT    = 1.0
+
+# The sign-off runs the bench at BW = 10 alone.  The model sweep lists every
+# setting here, comma-separated.
+BANDWIDTH_VARIABLE = "MODEL_BANDWIDTHS"
 
 
 def write_json(path, content):
     path.write_text(json.dumps(content, indent=1) + "\n")
+
+
+def bandwidths_from_environment(environment=None):
+    """Bandwidth settings to characterise, the sign-off's first."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(BANDWIDTH_VARIABLE, "").strip()
+    if not text:
+        return [SIGNOFF_BANDWIDTH]
+    settings = [word.strip() for word in text.split(",")]
+    unknown = [word for word in settings if word not in BANDWIDTHS]
+    if unknown:
+        raise ValueError(f"{BANDWIDTH_VARIABLE} names no setting '{unknown[0]}' "
+                         f"(settings {', '.join(BANDWIDTHS)})")
+    if len(set(settings)) != len(settings):
+        raise ValueError(f"{BANDWIDTH_VARIABLE} names a setting twice")
+    if SIGNOFF_BANDWIDTH not in settings:
+        raise ValueError(f"{BANDWIDTH_VARIABLE} must hold BW = {SIGNOFF_BANDWIDTH}, "
+                         "whose figures the rows read")
+    return [SIGNOFF_BANDWIDTH] + [word for word in BANDWIDTHS if word in settings and word != SIGNOFF_BANDWIDTH]
 
 
 def surface_error_pct(params, amplitude_v):
@@ -44,10 +67,11 @@ def figures(parameters, reference):
     Gm from the cells, so the extracted core's Gm enters only cell_gm_error_pct
     and the transistor-level filter only the two cutoff errors.  The delayed
     cutoff puts the extracted core's phase lag at 100 Hz into both cores, to
-    show what the cutoff error is made of, and gates nothing."""
+    show what the cutoff error is made of, and gates nothing.  The THD tone
+    follows the setting (model.tone_hz)."""
     params = load_parameters(parameters)
     model_cutoff = model.cutoff_hz(params)
-    amplitude, reached = model.amplitude_at_thd(params, THD_LIMIT_PCT, THD_FREQUENCY_HZ)
+    amplitude, reached = model.amplitude_at_thd(params, THD_LIMIT_PCT)
     noise = model.noise_budget(params).total_uvrms
     gm = model.transconductance(params)
     core_gm = params.transconductor.gm_s
@@ -63,8 +87,8 @@ def figures(parameters, reference):
     yield "core_delay_us", params.transconductor.delay_s * 1e6
     yield "delayed_cutoff_error_pct", abs(delayed_cutoff / reference["cutoff_hz"] - 1) * 100
     yield "model_noise_uvrms", noise
-    yield "model_thd_pct", model.thd_pct(params, THD_AMPLITUDE_V, THD_FREQUENCY_HZ)
-    yield "model_tanh_hd3_pct", float(model.hd3_pct(params, THD_AMPLITUDE_V, THD_FREQUENCY_HZ))
+    yield "model_thd_pct", model.thd_pct(params, THD_AMPLITUDE_V)
+    yield "model_tanh_hd3_pct", float(model.hd3_pct(params, THD_AMPLITUDE_V))
     yield "amplitude_1pct_v", amplitude
     yield "amplitude_1pct_reached", 1 if reached else 0
     yield "core_surface_error_pct", surface_error_pct(params, amplitude)
@@ -73,13 +97,20 @@ def figures(parameters, reference):
 def main():
     try:
         corner = characterise.corner_from_environment()
-        parameters, reference = characterise.characterise(corner)
-        write_json(corner["folder"] / "parameters.json", parameters)
-        write_json(corner["folder"] / "reference.json", reference)
-        for name, value in figures(parameters, reference):
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-            print(f"{name} = {value:.6g}")
+        capacitors = None
+        for bandwidth in bandwidths_from_environment():
+            parameters, reference = characterise.characterise(corner, bandwidth, capacitors)
+            capacitors = parameters["capacitors"]
+            folder = characterise.at_bandwidth(corner, bandwidth)["folder"]
+            write_json(folder / "parameters.json", parameters)
+            write_json(folder / "reference.json", reference)
+
+            # the rows read the sign-off's setting under the plain names
+            suffix = "" if bandwidth == SIGNOFF_BANDWIDTH else f"_bw{bandwidth}"
+            for name, value in figures(parameters, reference):
+                if not math.isfinite(value):
+                    raise ValueError(f"{name}{suffix} is {value}")
+                print(f"{name}{suffix} = {value:.6g}", flush=True)
     except (OSError, ValueError, KeyError, RuntimeError, subprocess.SubprocessError) as error:
         print(f"Error: model: {error}")
         return 1

@@ -105,7 +105,11 @@ def newton_pair(residuals, first, second, tolerance, fallback, limit, steps=100,
     forward-difference Jacobian and each step clipped to +-limit.  residuals
     returns (f1, f2, state).  Where the Jacobian is not that of a stable node
     (determinant not positive or a diagonal term not negative), fallback(state)
-    gives the four terms (j11, j12, j21, j22) to step with instead."""
+    gives the four terms (j11, j12, j21, j22) to step with instead.  A point
+    whose clipped step reverses the last one in both unknowns has its limit
+    halved, because such a point can cycle between two states for ever."""
+    reach = np.full(np.shape(first), float(limit))
+    last_1 = last_2 = np.zeros(np.shape(first))
     for _ in range(steps):
         f1, f2, state = residuals(first, second)
         if max(np.max(np.abs(f1)), np.max(np.abs(f2))) < tolerance:
@@ -122,8 +126,13 @@ def newton_pair(residuals, first, second, tolerance, fallback, limit, steps=100,
         j11, j12, j21, j22 = (np.where(plain, replacement, term)
                               for replacement, term in zip(safe, (j11, j12, j21, j22)))
         determinant = j11 * j22 - j12 * j21
-        first = first - np.clip((f1 * j22 - f2 * j12) / determinant, -limit, limit)
-        second = second - np.clip((j11 * f2 - j21 * f1) / determinant, -limit, limit)
+        step_1 = (f1 * j22 - f2 * j12) / determinant
+        step_2 = (j11 * f2 - j21 * f1) / determinant
+        clipped = (np.abs(step_1) >= reach) | (np.abs(step_2) >= reach)
+        reverses = clipped & (step_1 * last_1 < 0) & (step_2 * last_2 < 0)
+        reach = np.where(reverses, reach / 2, reach)
+        last_1, last_2 = np.clip(step_1, -reach, reach), np.clip(step_2, -reach, reach)
+        first, second = first - last_1, second - last_2
     raise ValueError("node equations did not converge")
 
 

@@ -11,6 +11,20 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
+# Bandwidth settings (BW1 BW0) and the share of IREF in every tree output
+BANDWIDTHS = {
+    "00": 0.25,
+    "01": 0.5,
+    "10": 1.0,
+    "11": 2.0,
+}
+SIGNOFF_BANDWIDTH = "10"
+
+# Largest distance of a tree output from IREF times the setting's share.
+# The tree holds its ratios to well under 1 %, and neighbouring settings lie
+# a factor of 2 apart.
+BIAS_RATIO_TOLERANCE = 0.05
+
 
 # ----------------------------------------------------------------------------
 # Parts
@@ -84,6 +98,8 @@ class Parameters:
     vdd_v:            float
     temp_c:           float
     vcm_v:            float
+    bandwidth:        str
+    iref_a:           float
     ib_a:             np.ndarray
     ibuf_a:           float
     unit_pair_50:     Cell
@@ -100,6 +116,10 @@ class Parameters:
     @property
     def thermal_voltage_v(self):
         return BOLTZMANN * (self.temp_c + 273.15) / CHARGE
+
+    @property
+    def bandwidth_ratio(self):
+        return BANDWIDTHS[self.bandwidth]
 
 
 # ----------------------------------------------------------------------------
@@ -221,10 +241,30 @@ def read_follower(section):
     return follower
 
 
+def read_bandwidth(section):
+    value = section.text("bandwidth")
+    if value not in BANDWIDTHS:
+        raise ValueError(f"{section.name('bandwidth')} is '{value}', not one of {', '.join(BANDWIDTHS)}")
+    return value
+
+
+def check_tree(tree, bandwidth, iref, ib, ibuf):
+    """Every tree output must carry IREF times the share of its setting, so
+    that a parameter set made at another setting is refused."""
+    share = BANDWIDTHS[bandwidth]
+    for name, current in [(f"ib_a[{index}]", value) for index, value in enumerate(ib)] + [("ibuf_a", ibuf)]:
+        ratio = current / iref
+        if abs(ratio / share - 1) > BIAS_RATIO_TOLERANCE:
+            raise ValueError(f"{tree.name(name)} is {ratio:.4g} of IREF, and BW = {bandwidth} "
+                             f"gives {share:g}")
+
+
 def load_parameters(source):
-    """Parameter set of one corner from parameters.json (a path) or its dict.
-    Raises ValueError naming the key on a missing key, a value that is not
-    finite, or a gm, capacitance or current that is not positive."""
+    """Parameter set of one corner and one bandwidth setting from
+    parameters.json (a path) or its dict.  Raises ValueError naming the key
+    on a missing key, a value that is not finite, a gm, capacitance or
+    current that is not positive, or tree outputs that do not match the
+    setting."""
     if isinstance(source, (str, Path)):
         try:
             data = json.loads(Path(source).read_text())
@@ -237,10 +277,14 @@ def load_parameters(source):
     top = Section(data)
     vcm = top.number("vcm_v", "positive")
 
+    bandwidth = read_bandwidth(top)
     tree = top.section("bias_tree")
+    iref = tree.number("iref_a", "positive")
     ib = tree.array("ib_a", "positive")
     if len(ib) != 4:
         raise ValueError("bias_tree.ib_a must hold IB1 to IB4")
+    ibuf = tree.number("ibuf_a", "positive")
+    check_tree(tree, bandwidth, iref, ib, ibuf)
 
     core = top.section("transconductor")
     buffer = top.section("output_buffer")
@@ -251,8 +295,10 @@ def load_parameters(source):
         vdd_v=top.number("vdd_v", "positive"),
         temp_c=top.number("temp_c"),
         vcm_v=vcm,
+        bandwidth=bandwidth,
+        iref_a=iref,
         ib_a=ib,
-        ibuf_a=tree.number("ibuf_a", "positive"),
+        ibuf_a=ibuf,
         unit_pair_50=read_cell(top.section("unit_pair_50"), vcm),
         unit_pair_200=read_cell(top.section("unit_pair_200"), vcm),
         main_ota=read_cell(top.section("main_ota"), vcm),

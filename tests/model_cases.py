@@ -2,6 +2,7 @@
 # model_cases.py   Parameter sets for the model's tests
 # ============================================================================
 
+import copy
 import json
 import math
 import shutil
@@ -56,10 +57,11 @@ def ideal_pair(pair, gm_s):
 def ideal(cutoff=100.0):
     """The case with ideal tanh cells, no output conductance, exact
     one-third attenuators, no core capacitances or delay, a unit follower and
-    a flat gm_cm, the main pair's gm set for Gm = 2 pi cutoff sqrt(C1 C2)
-    with the case's C1 = 2 C2.  The core's own Gm agrees with the cells'."""
+    a flat gm_cm, C1 = 72 pF and C2 = 36 pF, and the main pair's gm set for
+    Gm = 2 pi cutoff sqrt(C1 C2).  The core's own Gm agrees with the cells'."""
     data = case()
     capacitors = data["capacitors"]
+    capacitors.update(c1_f=72e-12, c2_f=36e-12)
     gm = 2 * math.pi * cutoff * math.sqrt(capacitors["c1_f"] * capacitors["c2_f"])
     ideal_pair(data["unit_pair_50"], 2.7e-7)
     ideal_pair(data["unit_pair_200"], 2.7e-7)
@@ -69,6 +71,33 @@ def ideal(cutoff=100.0):
     core["gm_cm"] = {"vcm_v": [0.2 + 0.05 * index for index in range(33)], "gm_s": [gm] * 33}
     data["output_buffer"]["gain"] = 1.0
     data["output_buffer"]["follower"] = follower()
+    return data
+
+
+def at_setting(data, bandwidth, share, factor=None):
+    """A set of BW = 10 moved to another setting: the tree's outputs at share
+    times their own, and every gm, output conductance and current of the
+    cells and the core times factor (share by default), the core's delay over
+    it.  Capacitances, noise and the buffer are left as they are."""
+    data = copy.deepcopy(data)
+    factor = share if factor is None else factor
+    data["bandwidth"] = bandwidth
+    tree = data["bias_tree"]
+    tree["ib_a"] = [share * value for value in tree["ib_a"]]
+    tree["ibuf_a"] *= share
+
+    def scale(section, *keys):
+        for key in (key for key in keys if key in section):
+            value = section[key]
+            section[key] = (factor * np.asarray(value)).tolist() if isinstance(value, list) else factor * value
+
+    core = data["transconductor"]
+    for cell in [data[name] for name in CORE_CELLS] + [core]:
+        scale(cell, "gm_s", "gout_s", "itail_a")
+        scale(cell["transfer"], "iout_a")
+        scale(cell["gm_cm"], "gm_s", "iout_a", "itail_a")
+    scale(core["surface"], "iout_a")
+    core["delay_s"] /= factor
     return data
 
 

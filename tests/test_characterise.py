@@ -305,7 +305,8 @@ def test_failure_lines_in_the_log_fail(line):
 # Decks
 # ----------------------------------------------------------------------------
 
-CORNER = {"corner": "tt_27c_1v80", "header": "/header.spice", "netlist": "/cells.spice"}
+CORNER = {"corner": "tt_27c_1v80", "header": "/header.spice", "netlist": "/cells.spice", "bandwidth": "10",
+          "folder": Path("/run")}
 
 
 def test_fill_replaces_every_placeholder_and_keeps_ngspice_variables():
@@ -321,20 +322,21 @@ def test_fill_needs_every_value_and_uses_every_field():
 
 
 PATH = characterise.path_fields([0.2, 1.0, 1.8], characterise.gm_offsets())
+BIAS = characterise.bias_fields(CORNER)
 
 
 @pytest.mark.parametrize("template, more", [
-    ("unit_pair.sp",      {**PATH, "AREA": 50}),
-    ("main_ota.sp",       PATH),
-    ("transconductor.sp", PATH),
-    ("output_buffer.sp",  {"LEVEL_LOW": 0.2, "LEVEL_HIGH": 1.8, "LEVEL_STEP": 0.01}),
+    ("unit_pair.sp",      {**BIAS, **PATH, "AREA": 50}),
+    ("main_ota.sp",       {**BIAS, **PATH}),
+    ("transconductor.sp", {**BIAS, **PATH}),
+    ("output_buffer.sp",  {**BIAS, "ROOT": "/root", "LEVEL_LOW": 0.2, "LEVEL_HIGH": 1.8, "LEVEL_STEP": 0.01}),
     ("cap_array.sp",      {}),
-    ("filter.sp",         {"SUBCIRCUITS": "* cells"}),
+    ("filter.sp",         {**BIAS, "ROOT": "/root", "SUBCIRCUITS": "* cells"}),
 ])
 def test_every_template_takes_the_fields_it_is_given(template, more):
     text = characterise.fill((characterise.DECKS / template).read_text(),
                              characterise.deck_fields(CORNER, **more))
-    assert text.splitlines()[0].endswith("tt_27c_1v80")
+    assert "tt_27c_1v80" in text.splitlines()[0]
     assert ".include /header.spice" in text and "set num_threads=1" in text
 
 
@@ -342,6 +344,69 @@ def test_filter_subcircuits_drop_their_includes():
     text = characterise.filter_subcircuits()
     assert ".subckt biquad" in text and ".subckt geode_lowpass" in text
     assert ".include" not in text.lower()
+
+
+def test_decks_that_hold_the_buffer_include_its_wells():
+    for template in ("output_buffer.sp", "filter.sp"):
+        assert ".include $ROOT/ip/buffer_wells.spice" in (characterise.DECKS / template).read_text()
+    assert (characterise.ROOT / "ip" / "buffer_wells.spice").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth settings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bandwidth, bw1, bw0", [("00", "0", "0"), ("01", "0", "1"),
+                                                 ("10", "1", "0"), ("11", "1", "1")])
+def test_bias_fields_set_bw1_then_bw0(bandwidth, bw1, bw0):
+    fields = characterise.bias_fields(characterise.at_bandwidth(CORNER, bandwidth))
+    assert fields == {"IREF": "2e-08", "BW1": bw1, "BW0": bw0}
+
+
+@pytest.mark.parametrize("template", ["unit_pair.sp", "main_ota.sp", "transconductor.sp", "output_buffer.sp"])
+def test_block_decks_tie_the_tree_to_the_setting(template):
+    """The tree runs powered up (PD on VSS) with BW1 and BW0 at their levels
+    of the setting, 01 here, in units of VDD."""
+    fields = {**characterise.bias_fields(characterise.at_bandwidth(CORNER, "01")), **PATH, "AREA": 50,
+              "ROOT": "/root", "LEVEL_LOW": 0.2, "LEVEL_HIGH": 1.8, "LEVEL_STEP": 0.01}
+    template_text = (characterise.DECKS / template).read_text()
+    used = {name: value for name, value in fields.items() if f"${name}" in template_text}
+    text = characterise.fill(template_text, characterise.deck_fields(CORNER, **used))
+    assert ".param bw1  = 0\n.param bw0  = 1\n" in text
+    assert ".param iref = 2e-08\n" in text
+    assert "Vbw1  BW1   VSS   {bw1*vdd}" in text and "Vbw0  BW0   VSS   {bw0*vdd}" in text
+    assert "PCAS VSS BW1 BW0 bias_tree" in text
+
+
+def test_filter_deck_sets_the_fixture_to_the_setting():
+    fields = {**characterise.bias_fields(characterise.at_bandwidth(CORNER, "01")), "ROOT": "/root",
+              "SUBCIRCUITS": "* cells"}
+    text = characterise.fill((characterise.DECKS / "filter.sp").read_text(),
+                             characterise.deck_fields(CORNER, **fields))
+    assert ".include /root/benches/filter_fixture.spice" in text
+    assert "alterparam bw1 = 0\nalterparam bw0 = 1\nreset\n" in text
+    assert text.splitlines()[0].endswith("BW = 01")
+
+
+def test_each_setting_has_a_folder_of_its_own():
+    assert characterise.at_bandwidth(CORNER, "10")["folder"] == Path("/run")
+    for bandwidth in ("00", "01", "11"):
+        corner = characterise.at_bandwidth(CORNER, bandwidth)
+        assert corner["folder"] == Path("/run") / f"bw{bandwidth}" and corner["bandwidth"] == bandwidth
+
+
+@pytest.mark.parametrize("bandwidth", ["", "1", "12", "010"])
+def test_unknown_setting_fails(bandwidth):
+    with pytest.raises(ValueError, match="bandwidth setting"):
+        characterise.at_bandwidth(CORNER, bandwidth)
+    with pytest.raises(ValueError, match="bandwidth setting"):
+        characterise.bias_fields(dict(CORNER, bandwidth=bandwidth))
+
+
+def test_reference_current_is_ptat():
+    assert characterise.reference_current(27.0) == pytest.approx(20e-9, rel=1e-12)
+    assert characterise.reference_current(0.0) == pytest.approx(20e-9 * 273.15 / 300.15, rel=1e-12)
+    assert characterise.reference_current(70.0) == pytest.approx(20e-9 * 343.15 / 300.15, rel=1e-12)
 
 
 def test_corner_needs_the_whole_environment():

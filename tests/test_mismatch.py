@@ -2,11 +2,13 @@
 # test_mismatch.py   Known answers for the model's mismatch sums
 # ============================================================================
 
+import dataclasses
 import math
+import re
 
 import numpy as np
 import pytest
-from model_cases import case, ideal, single_folder
+from model_cases import at_setting, case, ideal, single_folder
 
 from geode import mismatch, model, netlist
 from geode.parameters import load_parameters
@@ -131,6 +133,67 @@ def test_offset_weights_and_signs():
     }
     for name, value in expected.items():
         assert offset[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+# ----------------------------------------------------------------------------
+# Reference leg of each setting
+# ----------------------------------------------------------------------------
+
+SHARES = {"00": 0.25, "01": 0.5, "10": 1.0, "11": 2.0}
+ACTIVE = {"00": {"xmr", "xmrh", "xmrq", "xmrb"}, "01": {"xmr", "xmrq"}, "10": {"xmr", "xmrh"}, "11": {"xmr"}}
+UNITS  = {"00": 32, "01": 16, "10": 8, "11": 4}
+
+
+def reference_draws(table):
+    return {name: (cutoff, offset) for name, cutoff, offset in zip(table.names, table.cutoff_hz, table.offset_mv)
+            if re.match(r"xbias\.xmr[a-z]*_\d+:vt$", name)}
+
+
+@pytest.mark.parametrize("bandwidth", list(SHARES))
+def test_reference_takes_the_active_groups_of_the_setting(bandwidth):
+    """Every active unit of the reference carries an output unit's current,
+    iref / 8, and its threshold moves every IB and so every core's Gm by
+    (gm/ID) dV / N for N active units: the cutoff by that share and the
+    offset not at all.  N is 32, 16, 8 and 4."""
+    params = load_parameters(at_setting(ideal(), bandwidth, SHARES[bandwidth]))
+    table = mismatch.sensitivities(params)
+    draws = reference_draws(table)
+    assert {re.sub(r"_\d+:vt$", "", name[len("xbias."):]) for name in draws} == ACTIVE[bandwidth]
+    assert len(draws) == UNITS[bandwidth]
+    ratio = mismatch.gm_over_id("pfet_01v8", iref(params) / 8 * 20 / 2, mismatch.PFET_SLOPE_N,
+                                params.thermal_voltage_v)
+    for name, (cutoff, offset) in draws.items():
+        assert cutoff == pytest.approx(table.nominal_cutoff_hz * ratio / UNITS[bandwidth], rel=1e-4), name
+        assert offset == 0.0
+
+
+def test_reference_of_the_signoff_setting_draws_as_one_group_of_eight():
+    """At BW = 10 the two active groups of four give the draws, sigmas and
+    sums of the former single group of eight units."""
+    params = load_parameters(case())
+    table = mismatch.sensitivities(params)
+    names = [name for name in table.names if name.startswith("xbias.xmr")]
+    assert names == [f"xbias.xmr_{index}:vt" for index in range(4)] + [f"xbias.xmrh_{index}:vt" for index in range(4)]
+    sigmas = dict(zip(table.names, table.sigmas))
+    assert all(sigmas[name] == pytest.approx(5.856e-3 / math.sqrt(40), rel=1e-12) for name in names)
+    assert table.names.index("xbias.xmr_0:vt") == 0
+
+
+def test_missing_active_group_fails():
+    cells = netlist.filter_cells()
+    del cells["bias_tree"]["xmrh"]
+    with pytest.raises(ValueError, match="xmrh"):
+        mismatch.sensitivities(load_parameters(case()), cells=cells)
+    # BW = 11 does not use that group
+    mismatch.sensitivities(load_parameters(at_setting(case(), "11", 2.0)), cells=cells)
+
+
+def test_reference_of_the_wrong_size_fails():
+    cells = netlist.filter_cells()
+    group = cells["bias_tree"]["xmrq"]
+    cells["bias_tree"]["xmrq"] = dataclasses.replace(group, members=group.members[:8], w_um=16.0)
+    with pytest.raises(ValueError, match="BW = 01 holds 12 units"):
+        mismatch.sensitivities(load_parameters(at_setting(case(), "01", 0.5)), cells=cells)
 
 
 # ----------------------------------------------------------------------------

@@ -30,7 +30,12 @@ def shapes(cells):
     ("main_ota",       "xfeed",   ("pfet_01v8", 4, 1.0, 80.0)),
     ("main_ota",       "xbias",   ("nfet_01v8", 2, 1.0, 40.0)),
     ("transconductor", "xdiode",  ("nfet_01v8", 1, 2.0, 20.0)),
-    ("bias_tree",      "xmr",     ("pfet_01v8", 8, 16.0, 20.0)),
+    ("bias_tree",      "xmr",     ("pfet_01v8", 4, 8.0, 20.0)),
+    ("bias_tree",      "xmrh",    ("pfet_01v8", 4, 8.0, 20.0)),
+    ("bias_tree",      "xmrq",    ("pfet_01v8", 12, 24.0, 20.0)),
+    ("bias_tree",      "xmrb",    ("pfet_01v8", 12, 24.0, 20.0)),
+    ("bias_tree",      "xm3",     ("pfet_01v8", 8, 16.0, 20.0)),
+    ("bias_tree",      "xcr",     ("pfet_01v8", 1, 40.0, 2.0)),
     ("bias_tree",      "xmf",     ("pfet_01v8", 4, 8.0, 20.0)),
     ("bias_tree",      "xns",     ("nfet_01v8", 2, 8.0, 8.0)),
     ("bias_tree",      "xc3",     ("pfet_01v8", 1, 10.0, 2.0)),
@@ -50,15 +55,15 @@ def test_stack_members_stay_in_netlist_order():
 
 def test_cascodes_numbered_from_one_stay_apart():
     tree = netlist.filter_cells()["bias_tree"]
-    assert {"xc1", "xc2", "xc3", "xc4", "xcr", "xcb"} <= set(tree)
-    assert "xc" not in tree
+    assert {"xc1", "xc2", "xc3", "xc4", "xcr", "xcb", "xoff_1", "xoff_4"} <= set(tree)
+    assert "xc" not in tree and "xoff" not in tree
 
 
 def test_every_device_is_counted_once():
     cells = netlist.filter_cells()
     assert sum(group.count for group in cells["unit_pair_50"].values()) == 27
     assert sum(group.count for group in cells["main_ota"].values()) == 46
-    assert sum(group.count for group in cells["bias_tree"].values()) == 62
+    assert sum(group.count for group in cells["bias_tree"].values()) == 103
     assert sum(group.count for group in cells["output_buffer"].values()) == 11
 
 
@@ -105,8 +110,8 @@ def edited(tmp_path, name, old, new):
      "xin_p_2   CP    INP   CS    VSS  sky130_fd_pr__nfet_01v8 L=4   W=12", "differ"),
     ("unit_pair.spice", "W={area/16}", "W={area/sixteen}", "cannot evaluate"),
     ("unit_pair.spice", "W={area/16}", "W={area/16} m=2", "multiplier"),
-    ("bias_tree.spice", "xpc      PCAS  PCAS  VDD  VDD  sky130_fd_pr__pfet_01v8 L=20  W=1",
-     "xpc      PCAS  PCAS  VDD  sky130_fd_pr__pfet_01v8 L=20  W=1", "terminals"),
+    ("bias_tree.spice", "xpc      PCAS  PCAS  VDD   VDD  sky130_fd_pr__pfet_01v8 L=20  W=1",
+     "xpc      PCAS  PCAS  VDD   sky130_fd_pr__pfet_01v8 L=20  W=1", "terminals"),
     ("cap_array.spice", ".ends cap_array", "", "no .ends"),
     ("transconductor.spice", "attenuator area=200", "attenuator area=", "not name=value"),
 ])

@@ -72,6 +72,22 @@ def test_newton_pair_finds_the_root_two_ways():
         assert y == pytest.approx([math.sqrt(2)] * 2, rel=1e-9)
 
 
+def test_newton_pair_breaks_a_cycle_of_clipped_steps():
+    """Steep steps, flat beyond +-0.05: from 0.3 every full step is clipped
+    to 0.5 and the point jumps between 0.3 and -0.2 for ever unless the limit
+    is halved.  A point started near the root is not held back."""
+    def residuals(x, y):
+        return -np.tanh(x / 0.01), -np.tanh(y / 0.01), None
+
+    def fallback(state):
+        return -1e-9, 0.0, 0.0, -1e-9
+
+    x, y = numerics.newton_pair(residuals, np.array([0.3, 0.001]), np.array([0.3, -0.001]),
+                                1e-12, fallback, 0.5)
+    assert x == pytest.approx([0.0, 0.0], abs=1e-12)
+    assert y == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
 def test_newton_pair_without_a_root_fails():
     with pytest.raises(ValueError, match="converge"):
         numerics.newton_pair(lambda x, y: (-2.0 - x * x, -y, None), np.array([1.0]), np.array([0.0]),

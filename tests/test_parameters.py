@@ -31,6 +31,8 @@ def test_case_is_a_real_run_at_tt():
     data = case()
     params = load_parameters(data)
     assert params.corner == "tt_27c_1v80"
+    assert (params.bandwidth, params.bandwidth_ratio, params.iref_a) == ("10", 1.0, 2e-8)
+    assert params.ib_a == pytest.approx([1.99227e-8] * 4, rel=1e-12)
     assert params.transconductor.gm_s == data["transconductor"]["gm_s"]
     assert 30e-9 < params.transconductor.gm_s < 32e-9
     assert params.thermal_voltage_v == pytest.approx(0.025865, rel=1e-4)
@@ -56,6 +58,8 @@ def test_case_is_a_real_run_at_tt():
     ("transconductor", "gm_cm"),
     ("capacitors", "c2_f"),
     ("unit_pair_200", "noise", "flicker_v2"),
+    ("bias_tree", "iref_a"),
+    ("bandwidth",),
 ])
 def test_missing_key_fails_naming_the_key(path):
     data = case()

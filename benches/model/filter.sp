@@ -1,42 +1,30 @@
-Geode-lowpass model characterisation, transistor-level filter at $CORNER
+Geode-lowpass model characterisation, transistor-level filter at $CORNER, BW = $BW1$BW0
 * ============================================================================
 * filter.sp   Cutoff and passband gain of the whole filter
 * ============================================================================
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/ip/buffer_wells.spice
 
 * biquad and top level, without their own includes
 $SUBCIRCUITS
 
+.include $ROOT/benches/filter_fixture.spice
+
 .param vcm  = $VCM
-.param iref = 20n
+.param iref = $IREF
 
 * ----------------------------------------------------------------------------
-* Fixture
+* Supply and stimulus
 * ----------------------------------------------------------------------------
 
 * supply
 Vdd   VDD   0     {vdd}
-Vss   VSS   0     0
 
-* PTAT reference sunk from the IREF pin
-Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
-Rref  IREF  VSS   1T
-Cref  IREF  VSS   1p
-
-* differential source, 10 kOhm per side
-Vcm   CM    0     {vcm}
+* stimulus
 Vsp   SP    CM    dc 0 ac 0.5
 Vsn   SN    CM    dc 0 ac 0.5 180
-Rsp   SP    INP   10k
-Rsn   SN    INN   10k
-
-xdut  VDD VSS INP INN OUTP OUTN IREF geode_lowpass
-
-* rated load
-Clp   OUTP  VSS   10p
-Cln   OUTN  VSS   10p
 
 .save v(outp) v(outn) v(iref) v(vdd) v(cm)
 .save v(xdut.xsidep.x) v(xdut.xsiden.x) v(xdut.outfp) v(xdut.outfn) v(xdut.pcas)
@@ -48,9 +36,17 @@ Cln   OUTN  VSS   10p
 .control
 set num_threads=1
 
+* bandwidth setting
+alterparam bw1 = $BW1
+alterparam bw0 = $BW0
+reset
+
 * bias check
 op
 let vcm_level = v(cm)
+if abs(vcm_level - $VCM) gt 1e-6
+  echo "Error: the fixture holds CM at $&vcm_level V, the model's VCM is $VCM V"
+end
 foreach node xdut.xsidep.x xdut.xsiden.x xdut.outfp xdut.outfn
   let level = v($node)
   if abs(level - vcm_level) gt 0.1

@@ -7,7 +7,9 @@ Geode-lowpass model characterisation, extracted transconductor at $CORNER
 .include $SIGNOFF_NETLIST
 
 .param vcm  = $VCM
-.param iref = 20n
+.param iref = $IREF
+.param bw1  = $BW1
+.param bw0  = $BW0
 
 * ----------------------------------------------------------------------------
 * Fixture
@@ -22,8 +24,12 @@ Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
 Rref  IREF  VSS   1T
 Cref  IREF  VSS   1p
 
+* bandwidth setting, powered up
+Vbw1  BW1   VSS   {bw1*vdd}
+Vbw0  BW0   VSS   {bw0*vdd}
+
 * bias tree, every output read by a series source
-xbias VDD VSS IREF TB1 TB2 TB3 TB4 TBUF PCAS bias_tree
+xbias VDD VSS IREF TB1 TB2 TB3 TB4 TBUF PCAS VSS BW1 BW0 bias_tree
 Vib1  TB1   IB1   0
 Vib2  TB2   IB2   0
 Vib3  TB3   IB3   0

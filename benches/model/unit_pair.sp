@@ -7,7 +7,9 @@ Geode-lowpass model characterisation, unit pair of area $AREA at $CORNER
 .include $SIGNOFF_NETLIST
 
 .param vcm  = $VCM
-.param iref = 20n
+.param iref = $IREF
+.param bw1  = $BW1
+.param bw0  = $BW0
 
 * ----------------------------------------------------------------------------
 * Fixture
@@ -22,8 +24,12 @@ Bref  IREF  VSS   I = {iref}*(temper + 273.15)/300.15
 Rref  IREF  VSS   1T
 Cref  IREF  VSS   1p
 
+* bandwidth setting, powered up
+Vbw1  BW1   VSS   {bw1*vdd}
+Vbw0  BW0   VSS   {bw0*vdd}
+
 * bias tree, IB1 into the local bias diode of the transconductor
-xbias VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS bias_tree
+xbias VDD VSS IREF IB1 IB2 IB3 IB4 IBUF PCAS VSS BW1 BW0 bias_tree
 xnb   IB1   IB1   VSS   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xl2   IB2   IB2   VSS   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xl3   IB3   IB3   VSS   VSS  sky130_fd_pr__nfet_01v8 L=20  W=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
