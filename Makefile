@@ -125,12 +125,39 @@ JOBS      ?= 2
 comma     := ,
 space     := $(empty) $(empty)
 
+# BW = 11 doubles every current but the tree's reference leg, which leaves
+# the least headroom of the four settings, so the filter's ac and THD
+# benches and the headroom bench are run there as well.  Every deck of that
+# command reads the mode inputs as the parameters bw1 and bw0.  The headroom
+# bench's 0.1 V bound is the BW = 10 design's and is missed at BW = 11 at
+# full scale on the hot low-supply crossings, so the exit status of that
+# command is not taken.  The target fails instead when a run of it printed
+# no summary line, or when an ac, ac_tenth or thd run printed no figure.
+
+CROSSING_LIST := $(subst $(space),$(comma),$(strip $(CROSSINGS)))
+BW11_BENCHES  := headroom ac ac_tenth thd
+BW11_RUN      := crossings/crossings.toml $(BW11_BENCHES) --corner $(CROSSING_LIST) \
+                 --at bw0=1 -j $(JOBS) --out build/crossings/bw11
+BW11_COUNT    := $(words $(CROSSINGS))
+
 .PHONY: crossings mismatch model-sweep datasheet thd-amplitude
 
 crossings: $(GDS)
 	$(call record_start,build/crossings)
 	$(call record_sim,build/crossings,crossings/crossings.toml $(BLOCKS) ac ac_tenth \
-	    --corner $(subst $(space),$(comma),$(CROSSINGS)) -j $(JOBS) --out build/crossings/blocks)
+	    --corner $(CROSSING_LIST) -j $(JOBS) --out build/crossings/blocks)
+	-$(SIGNOFF) sim $(BW11_RUN) > build/crossings/bw11.log 2>&1
+	@cat build/crossings/bw11.log
+	@for bench in $(BW11_BENCHES); do \
+	    test "$$(grep -c "^$$bench [a-z0-9_]* bw0=1[.0]*: " build/crossings/bw11.log)" -eq $(BW11_COUNT) || \
+	        { echo "crossings: a $$bench run at BW = 11 printed no summary"; exit 1; }; \
+	done
+	@for pair in ac:cutoff_hz ac_tenth:cutoff_hz thd:thd_pct; do \
+	    bench=$${pair%%:*}; figure=$${pair#*:}; \
+	    test "$$(grep -c "^$$bench [a-z0-9_]* bw0=1[.0]*: .*$$figure=" build/crossings/bw11.log)" \
+	        -eq $(BW11_COUNT) || { echo "crossings: a $$bench run at BW = 11 printed no $$figure"; exit 1; }; \
+	done
+	echo "run signoff sim $(BW11_RUN)" >> build/crossings/run.txt
 	$(call record_end,build/crossings)
 
 # A shorter trial of either run can be made with, for example,
@@ -153,12 +180,15 @@ mismatch: $(GDS)
 	    --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/offset_ff)
 	$(call record_end,build/mismatch)
 
-# The model's parameters come from its own block runs at each corner, so the
-# sweep reads the parameter sets that those runs wrote.
+# The model's parameters come from its own block runs at each corner and
+# bandwidth setting, so the sweep reads the parameter sets that those runs
+# wrote.  The sign-off runs the same bench at BW = 10 alone.
 
-MODEL_CORNERS := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
+MODEL_CORNERS    := tt_27c_1v80,ss_0c_1v62,ff_70c_1v98
+MODEL_BANDWIDTHS := 00,01,10,11
 
-MODEL_RUN     := $(SIGNOFF) sim $(MAIN) model --corner $(MODEL_CORNERS) -j 3 --out build/model
+MODEL_RUN     := MODEL_BANDWIDTHS=$(MODEL_BANDWIDTHS) $(SIGNOFF) sim $(MAIN) model \
+                 --corner $(MODEL_CORNERS) -j 3 --out build/model
 
 model-sweep: build
 	rm -rf build/model

@@ -21,7 +21,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from geode import netlist, plots
+from geode import plots
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,27 +33,41 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATES        = ("met", "missed", "measured", "not measured")
 
 LABELS = {
-    "cutoff":               "cutoff",
-    "passband_gain":        "passband gain at 1 Hz",
-    "thd":                  "THD, 0.4 V peak differential, 25 Hz",
-    "noise":                "input-referred noise, 0.1 Hz to 1 kHz",
-    "offset":               "differential output offset",
-    "cutoff_tenth":         "cutoff at one tenth of IREF",
-    "supply_current":       "supply current",
-    "function":             "1 kHz rejection against 10 Hz, from power-up",
-    "function_typical":     "tracking error against an ideal Butterworth",
-    "stability_integrator": "integrator phase margin",
-    "stability_biquad":     "biquad loop phase margin",
-    "model_agreement":      "model cutoff against the transistor-level cutoff",
-    "dynamic_range":        "dynamic range, 1 % THD amplitude against noise",
-    "output_steps":         "output steps on an ECG-like record",
-    "power_up":             "settling after power-up",
-    "cell_gm_error":        "model Gm from the cells against the extracted core's",
-    "core_surface_error":   "model core current against the extracted core's, over the 1 % THD reach",
-    "transconductance":     "transconductor Gm, drawn core alone",
-    "dc_gain":              "transconductor DC gain, drawn core alone",
-    "capacitor_ratio":      "C1 over C2, drawn capacitor array alone",
-    "follower_gain":        "follower gain, drawn output buffer alone",
+    "cutoff":                      "cutoff",
+    "passband_gain":               "passband gain at 1 Hz",
+    "thd":                         "THD, 0.4 V peak differential, 25 Hz",
+    "noise":                       "input-referred noise, 0.1 Hz to 1 kHz",
+    "offset":                      "differential output offset",
+    "cutoff_tenth":                "cutoff at one tenth of IREF",
+    "supply_current":              "supply current",
+    "function":                    "1 kHz rejection against 10 Hz, from power-up",
+    "function_typical":            "tracking error against an ideal Butterworth",
+    "stability_integrator":        "integrator phase margin",
+    "stability_biquad":            "biquad loop phase margin",
+    "model_agreement":             "model cutoff against the transistor-level cutoff",
+    "dynamic_range":               "dynamic range, 1 % THD amplitude against noise",
+    "output_steps":                "output steps on an ECG-like record",
+    "power_up":                    "settling after power-up",
+    "cell_gm_error":               "model Gm from the cells against the extracted core's",
+    "core_surface_error":          "model core current against the extracted core's, over the 1 % THD reach",
+    "transconductance":            "transconductor Gm, drawn core alone",
+    "dc_gain":                     "transconductor DC gain, drawn core alone",
+    "capacitor_ratio":             "C1 over C2, drawn capacitor array alone",
+    "follower_gain":               "follower gain, drawn output buffer alone",
+    "spread":                      "IB1 to IB4 spread, drawn bias tree alone",
+    "cutoff_25hz":                 "cutoff at BW = 00",
+    "cutoff_50hz":                 "cutoff at BW = 01",
+    "cutoff_200hz":                "cutoff at BW = 11",
+    "power_down_current":          "supply current in power-down",
+    "power_down_current_typical":  "supply current in power-down, typical corner",
+    "wake_up":                     "wake-up after PD falls",
+    "bandwidth_step_down":         "settling after BW = 10 to 00",
+    "bandwidth_step_up":           "settling after BW = 00 to 10",
+    "tree_match_ib1":              "random error of tree output IB1",
+    "tree_match_ib2":              "random error of tree output IB2",
+    "tree_match_ib3":              "random error of tree output IB3",
+    "tree_match_ib4":              "random error of tree output IB4",
+    "tree_match_ibuf":             "random error of tree output IBUF",
 }
 
 # Rows whose figures sit close to a round value get more digits, so that a
@@ -70,6 +84,10 @@ PINS = {
     "OUTP": ("output", "positive buffered output"),
     "OUTN": ("output", "negative buffered output"),
     "IREF": ("input",  "reference current, sunk from this pin to VSS by the driving circuit"),
+    "PD":   ("input",  "power-down, static CMOS level of 0 V or VDD. High clamps IREF to VSS and pulls"
+                       " both outputs to 0 V, while C1 and C2 keep VCM"),
+    "BW1":  ("input",  "bandwidth select, high bit, static CMOS level of 0 V or VDD (section 5)"),
+    "BW0":  ("input",  "bandwidth select, low bit, static CMOS level of 0 V or VDD (section 5)"),
 }
 
 # model-sweep summary keys, with the boolean and the share dictionary apart
@@ -109,7 +127,38 @@ DRAWN = (
     ("B", "transconductor", "transconductor core", 4),
     ("G", "cap_array",      "capacitor array",     2),
     ("H", "output_buffer",  "output buffer",       1),
+    ("I", "bias_tree",      "bias tree",           1),
 )
+
+# Bandwidth settings: BW1 BW0, share of the nominal currents, and the row
+# that holds the cutoff at the three corners.  BW = 10 is the setting of the
+# specification, and its levels are the fixture's defaults.
+SETTINGS = (
+    ("00", 0.25, "cutoff_25hz"),
+    ("01", 0.5,  "cutoff_50hz"),
+    ("10", 1.0,  "cutoff"),
+    ("11", 2.0,  "cutoff_200hz"),
+)
+SIGNOFF_SETTING   = "10"
+DEFAULT_LEVELS    = {"pd": 0, "bw1": 1, "bw0": 0}
+NOMINAL_CUTOFF_HZ = 100.0
+
+# Benches of the mode rows, which section 5 lists in place of section 4
+MODE_BENCHES = ("modes", "powerdown", "bandwidth_step", "tree_match")
+
+# Figures that the modes and power-down benches print and no row reads
+MODE_PRINTS       = ("cutoff_bw{setting}_hz", "idd_bw{setting}_ua", "irn_bw{setting}_uvrms")
+POWERDOWN_PRINT   = "pd_output_mv"
+POWERDOWN_CURRENT = "powerdown.pd_current_na"
+
+# The modes bench and the ac bench simulate the same circuit at BW = 10, and
+# the modes bench prints its cutoffs with six digits.
+SAME_CUTOFF_TOLERANCE = 1e-3
+
+# Crossings: the settings that `make crossings` runs, and the row whose limit
+# judges a figure at another setting than BW = 10
+CROSSING_SETTINGS = ("10", "11")
+SETTING_LIMITS    = {"ac.cutoff_hz": "modes.cutoff_bw{setting}_hz"}
 
 PLOTS = {"response": "response.png", "noise": "noise.png", "thd": "thd.png", "monte_carlo": "monte_carlo.png"}
 
@@ -363,7 +412,8 @@ def read_pending(path, name):
     return rows
 
 
-SOURCE_NAMES = {"transconductor": "core", "cap_array": "capacitor array", "output_buffer": "output buffer"}
+SOURCE_NAMES = {"transconductor": "core", "cap_array": "capacitor array", "output_buffer": "output buffer",
+                "bias_tree": "bias tree"}
 
 
 def cell_sources(text):
@@ -410,6 +460,7 @@ class Row:
     source: str = ""
     run: str = ""
     pending: str = ""
+    figure: str = ""
 
 
 def join_rows(config, table, values, draft=False):
@@ -434,7 +485,8 @@ def join_rows(config, table, values, draft=False):
         minimum, maximum = entry.get("min"), entry.get("max")
         row = Row(name, LABELS.get(name, entry.get("about", name)), entry.get("about", name),
                   entry.get("figure", "").rpartition(".")[0], minimum, maximum, entry.get("unit", ""),
-                  bool(entry.get("stretch")), entry["locked"], "not run" if line is None else line.state, {})
+                  bool(entry.get("stretch")), entry["locked"], "not run" if line is None else line.state, {},
+                  figure=entry.get("figure", ""))
         if line is not None and (line.minimum, line.maximum) != (minimum, maximum):
             raise InputError(f"row {name}: table.md gives limits {line.minimum}, {line.maximum}, "
                              f"the configuration {minimum}, {maximum}")
@@ -477,8 +529,14 @@ def read_signoff(key, folder, config_path, pending_path, draft):
     folder = Path(folder)
     config = read_config(config_path)
     run = read_run(key, folder, config, draft)
-    table, values = read_table(folder / "spec" / "table.md"), read_values(folder / "spec" / "values.csv")
-    rows = join_rows(config, table, values, draft)
+    try:
+        table, values = read_table(folder / "spec" / "table.md"), read_values(folder / "spec" / "values.csv")
+        rows = join_rows(config, table, values, draft)
+    except InputError as error:
+        if not run.stale:
+            raise
+        raise InputError(f"{error}; the inputs of run {key} differ from the tree ({', '.join(run.stale[:5])}),"
+                         f" so rerun `{run.command}`") from None
     pending = read_pending(pending_path, config.name)
     for row in rows:
         row.run = key
@@ -824,25 +882,44 @@ def one_command(record, found, figure):
 @dataclasses.dataclass
 class Crossing:
     figure: str
+    setting: str
     unit: str
     source: str
     by_corner: dict
 
 
+def command_setting(command, where):
+    """BW1 BW0 of a command, from its --at over the fixture's default levels."""
+    levels = {name: DEFAULT_LEVELS[name] for name in ("bw1", "bw0")}
+    for name, texts in command.at.items():
+        if name not in levels or len(texts) != 1:
+            raise InputError(f"{where}: `{command.text}` sets {name} to {','.join(texts)}, which is no single"
+                             " bandwidth setting")
+        level = setting_key(texts[0])
+        if level not in (0, 1):
+            raise InputError(f"{where}: `{command.text}` sets {name} to {texts[0]}, not 0 or 1")
+        levels[name] = int(level)
+    return f"{levels['bw1']}{levels['bw0']}"
+
+
 def read_crossings(folder):
-    """{figure: Crossing} of every recorded row of `make crossings`, one value per crossing."""
+    """{(setting, figure): Crossing} of every recorded row of `make crossings`, one value per crossing."""
     record = read_record(folder, "E", CROSSINGS_TARGET)
-    for command in record.commands:
-        if command.samples or command.at:
-            raise InputError(f"{folder / RECORD_FILE}: `{command.text}` is not a run at the crossings alone")
-    found = record_figures(record)
-    for figure in CROSSING_FIGURES:
-        one_command(record, found, figure)
+    where = folder / RECORD_FILE
     crossings = {}
-    for figure in found:
-        figures = one_command(record, found, figure)
-        crossings[figure] = Crossing(figure, figures.unit, figures.source,
-                                     {corner: value for (corner, _, _), value in figures.values.items()})
+    for command in record.commands:
+        if command.samples:
+            raise InputError(f"{where}: `{command.text}` is not a run at the crossings alone")
+        setting = command_setting(command, where)
+        for figure, figures in recorded_figures(command).items():
+            if (setting, figure) in crossings:
+                raise InputError(f"{where}: {figure} at BW = {setting} comes from two commands")
+            crossings[setting, figure] = Crossing(figure, setting, figures.unit, figures.source,
+                                                  {corner: value for (corner, _, _), value in figures.values.items()})
+    for setting in CROSSING_SETTINGS:
+        for figure in CROSSING_FIGURES:
+            if (setting, figure) not in crossings:
+                raise InputError(f"{folder} holds no {figure} at BW = {setting}; rerun `{CROSSINGS_TARGET}`")
     return record, crossings
 
 
@@ -876,8 +953,22 @@ def top_ports(path, name):
     raise InputError(f"{path} holds no .subckt {name}")
 
 
-def bench_parameter(path, pattern, what):
-    found = re.findall(pattern, Path(path).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+def deck_text(path, root=ROOT):
+    """A deck's text followed by that of every project file that it includes through $ROOT."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    text = path.read_text()
+    for name in re.findall(r"^\.include\s+\$ROOT/(\S+)", text, flags=re.MULTILINE | re.IGNORECASE):
+        included = Path(root) / name
+        if not included.is_file():
+            raise InputError(f"{path} includes {included}, which is missing")
+        text += "\n" + included.read_text()
+    return text
+
+
+def bench_parameter(path, text, pattern, what):
+    found = re.findall(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise InputError(f"{path}: expected one {what}, found {len(found)}")
     return found[0]
@@ -893,14 +984,18 @@ def spice_number(text):
     return float(match[1]) * SCALE.get(match[2] or "", 1.0)
 
 
-def fixture(path):
-    """Common mode, reference, source resistance and load of an ac bench."""
-    return {
-        "vcm_v":      spice_number(bench_parameter(path, r"^\.param\s+vcm\s*=\s*(\S+)", "vcm")),
-        "iref_a":     spice_number(bench_parameter(path, r"^\.param\s+iref\s*=\s*(\S+)", "iref")),
-        "source_ohm": spice_number(bench_parameter(path, r"^Rsp\s+\S+\s+INP\s+(\S+)", "source resistor")),
-        "load_f":     spice_number(bench_parameter(path, r"^Clp\s+OUTP\s+\S+\s+(\S+)", "load capacitor")),
+def fixture(path, root=ROOT):
+    """Common mode, reference, source resistance, load and mode levels of an ac bench."""
+    text = deck_text(path, root)
+    values = {
+        "vcm_v":      spice_number(bench_parameter(path, text, r"^\.param\s+vcm\s*=\s*(\S+)", "vcm")),
+        "iref_a":     spice_number(bench_parameter(path, text, r"^\.param\s+iref\s*=\s*(\S+)", "iref")),
+        "source_ohm": spice_number(bench_parameter(path, text, r"^Rsp\s+\S+\s+INP\s+(\S+)", "source resistor")),
+        "load_f":     spice_number(bench_parameter(path, text, r"^Clp\s+OUTP\s+\S+\s+(\S+)", "load capacitor")),
     }
+    for name in DEFAULT_LEVELS:
+        values[name] = spice_number(bench_parameter(path, text, rf"^\.param\s+{name}\s*=\s*(\S+)", name))
+    return values
 
 
 def cell_box(path, name):
@@ -932,27 +1027,6 @@ def signoff_area(folder, name):
     return float(area)
 
 
-def device_area(subcircuits, name, parameters=None):
-    """Area of the MOS devices under a subcircuit, gate plus drain and source, in um2."""
-    if name not in subcircuits:
-        raise InputError(f"no subcircuit {name}")
-    subcircuit = subcircuits[name]
-    values = dict(subcircuit.defaults) | {key: str(value) for key, value in (parameters or {}).items()}
-    total = 0.0
-    try:
-        for instance, words in subcircuit.lines:
-            model = [word for word in words if "=" not in word][-1]
-            settings = netlist.assignments([word for word in words if "=" in word], f"{name}.{instance}")
-            if netlist.PRIMITIVES.get(model) in ("nfet_01v8", "pfet_01v8"):
-                total += sum(netlist.evaluate(settings[key], values) for key in ("ad", "as"))
-                total += netlist.evaluate(settings["w"], values) * netlist.evaluate(settings["l"], values)
-            elif model not in netlist.PRIMITIVES:
-                total += device_area(subcircuits, model, netlist.instance_values(subcircuit, instance, parameters))
-    except (KeyError, ValueError) as error:
-        raise InputError(f"{name}: {error}") from None
-    return total
-
-
 @dataclasses.dataclass
 class Block:
     key: str
@@ -963,17 +1037,6 @@ class Block:
     height_um: float
     area_um2: float
     picture: Path
-
-
-def bias_tree_estimate(core):
-    """Area of the bias tree, still a schematic: its devices times the drawn core's
-    bounding box over the core's own device area.  Returns the area and the factor."""
-    try:
-        subcircuits = netlist.read_subcircuits(ROOT / "ip")
-    except ValueError as error:
-        raise InputError(str(error)) from None
-    overhead = core.width_um * core.height_um / device_area(subcircuits, "transconductor")
-    return overhead * device_area(subcircuits, "bias_tree"), overhead
 
 
 # ----------------------------------------------------------------------------
@@ -1048,7 +1111,9 @@ def description():
         Gm / (2π √(C1 C2)). One biquad is drawn below.""") + literal(BIQUAD) + paragraph("""
         A transconductor is two cascaded one-third attenuators of four unit pairs each, followed
         by a weak-inversion main pair, so its Gm is one ninth of a unit pair's. Every device is
-        nfet_01v8 or pfet_01v8.""") + literal(TRANSCONDUCTOR)
+        nfet_01v8 or pfet_01v8.""") + literal(TRANSCONDUCTOR) + paragraph("""
+        Two static inputs, BW1 and BW0, select a cutoff of 25, 50, 100 or 200 Hz, and a third,
+        PD, powers the filter down (section 5).""")
 
 
 def pins(ports):
@@ -1062,6 +1127,10 @@ def pins(ports):
 def conditions(config, nominal, tenth):
     if not math.isclose(tenth["iref_a"] * 10, nominal["iref_a"]):
         raise InputError("the ac_tenth bench's reference is not one tenth of the ac bench's")
+    levels = {name: nominal[name] for name in DEFAULT_LEVELS}
+    if levels != DEFAULT_LEVELS:
+        raise InputError(f"the ac bench's mode levels are {levels}, not PD low at BW = {SIGNOFF_SETTING}"
+                         f" ({DEFAULT_LEVELS})")
     supplies = [corner["vdd"] for corner in config.corners]
     temperatures = [corner["temp"] for corner in config.corners]
     iref_na = nominal["iref_a"] * 1e9
@@ -1072,6 +1141,8 @@ def conditions(config, nominal, tenth):
         ["reference current IREF at 27 °C, PTAT", f"{iref_na:g}", "nA"],
         ["source resistance, each input", f"{nominal['source_ohm'] / 1e3:g}", "kOhm"],
         ["load capacitance, each output", f"{nominal['load_f'] * 1e12:g}", "pF"],
+        ["bandwidth select BW1 BW0", SIGNOFF_SETTING, ""],
+        ["power-down PD", "low", ""],
     ]
     return heading("3. Operating conditions") + paragraph("""
         The filter is specified under the conditions below, which are those of its
@@ -1080,7 +1151,9 @@ def conditions(config, nominal, tenth):
         ({iref_na:g} nA × T / 300.15 K), which keeps the Gm of the weak-inversion pairs flat over
         temperature. Every transconductor's Gm follows IREF, so the cutoff is proportional to it.
         At one tenth of IREF ({iref_na / 10:g} nA at 27 °C) the cutoff is one tenth of the
-        nominal, which is the 10 Hz setting.""")
+        nominal, which is how the specification's 10 Hz setting is reached. BW = {SIGNOFF_SETTING}
+        is the 100 Hz setting of the bandwidth select, at which every row of section 4 is
+        simulated.""")
 
 
 @dataclasses.dataclass
@@ -1110,7 +1183,6 @@ def check_recorded(recorded, config, draft):
     offset = next((row for row in config.rows if row.get("figure") == "offset.offset_mv"), None)
     samples = offset.get("samples") if offset else None
     counts = {len(spread.values) for spread in recorded.spreads.values()}
-    crossings = {corner for crossing in recorded.crossings.values() for corner in crossing.by_corner}
     configs = {command.config for command in recorded.crossing_run.commands}
     every_crossing = {corner["name"] for path in configs for corner in read_config(path).corners}
     if draft:
@@ -1118,9 +1190,11 @@ def check_recorded(recorded, config, draft):
     if samples and counts != {samples}:
         raise InputError(f"run D (`{MISMATCH_TARGET}`) drew {', '.join(map(str, sorted(counts)))} samples,"
                          f" the sign-off's offset row {samples}")
-    if crossings != every_crossing:
-        raise InputError(f"run E (`{CROSSINGS_TARGET}`) covers {len(crossings)} of the"
-                         f" {len(every_crossing)} crossings of {', '.join(map(str, sorted(configs)))}")
+    for (setting, figure), crossing in recorded.crossings.items():
+        if set(crossing.by_corner) != every_crossing:
+            raise InputError(f"run E (`{CROSSINGS_TARGET}`) covers {len(crossing.by_corner)} of the"
+                             f" {len(every_crossing)} crossings of {', '.join(map(str, sorted(configs)))}"
+                             f" with {figure} at BW = {setting}")
     if missing := [corner for corner in CORNERS if corner not in recorded.thd_points]:
         raise InputError(f"run F (`{THD_TARGET}`) has no run at {', '.join(missing)}")
 
@@ -1168,36 +1242,56 @@ def range_bounds(rows, sweep):
     return bounds
 
 
+def crossing_limit(figure, setting, limits):
+    """Limits of the row that judges a figure at the three corners and this setting."""
+    if setting == SIGNOFF_SETTING:
+        return limits.get(figure, (None, None))
+    if figure in SETTING_LIMITS:
+        return limits.get(SETTING_LIMITS[figure].format(setting=setting), (None, None))
+    return None, None
+
+
 def crossing_table(recorded, limits):
     table = []
-    for figure, crossing in recorded.crossings.items():
+    figures = list(dict.fromkeys(figure for _, figure in recorded.crossings))
+    for setting, figure in sorted(recorded.crossings, key=lambda key: (figures.index(key[1]), key[0])):
+        crossing = recorded.crossings[setting, figure]
         least = min(crossing.by_corner, key=crossing.by_corner.get)
         greatest = max(crossing.by_corner, key=crossing.by_corner.get)
-        table.append([FIGURE_LABELS.get(figure, figure), show_limit(*limits.get(figure, (None, None))),
+        table.append([FIGURE_LABELS.get(figure, figure), setting,
+                      show_limit(*crossing_limit(figure, setting, limits)),
                       show(crossing.by_corner[least]), least, show(crossing.by_corner[greatest]), greatest,
                       crossing.unit, crossing.source])
     crossings = sorted({corner for crossing in recorded.crossings.values() for corner in crossing.by_corner})
+    count = f"{len(crossings)} crossing" + "s" * (len(crossings) != 1)
+    others = sorted({setting for setting, _ in recorded.crossings} - {SIGNOFF_SETTING})
+    again = f", and the ac benches again at BW = {' and '.join(others)}" if others else ""
     return paragraph(f"""
         Outside the sign-off run, the filter's ac benches and the transconductor's block bench
-        were also run at {len(crossings)} crossings of the process, supply, temperature and
-        passive ranges (run E). The least and greatest figures are listed below with the
-        crossing of each, beside the limit of the row that judges the same figure at the three
-        corners.""") + list_table(["figure", "limit", "least", "at", "greatest", "at", "unit", "source"],
-                                  table, [16, 10, 8, 14, 8, 14, 6, 24])
+        were also run at {count} of the process, supply, temperature and passive ranges at BW =
+        {SIGNOFF_SETTING}{again} (run E). The least and greatest figures are listed below with
+        the crossing of each, beside the limit of the row that judges the same figure at the
+        three corners and the same setting.""") \
+        + list_table(["figure", "BW", "limit", "least", "at", "greatest", "at", "unit", "source"],
+                     table, [16, 5, 10, 8, 14, 8, 14, 6, 19])
 
 
 def electrical(rows, runs, config, commit, date, changed, corners, recorded, bounds, limits):
     titles = [corner_title(corner, config) for corner in corners]
     lines = heading("4. Electrical characteristics") + paragraph("""
-        The figures below were simulated at the three corners of the specification. A filter row
-        simulates the transconductors, capacitor arrays and output buffer as their extracted
-        layouts (capacitance only), while the bias tree is a schematic. A block row simulates
-        that drawn block alone, extracted. A model
-        row comes from the Python model, fed by block simulations at the same corner. A stretch
-        row gates nothing, and a project row is the project's own beside those of the
-        specification. A row measured at fewer corners leaves the others empty.""")
+        The figures below were simulated at the three corners of the specification, at BW =
+        10 with PD low. A filter row simulates the transconductors, capacitor arrays, output
+        buffer and bias tree as their extracted layouts (capacitance only), with the p-well
+        junctions of the output followers, which the extraction does not give, beside them. A
+        block row simulates that drawn block alone, extracted. A model row comes from the
+        Python model, fed by block simulations at the same corner. A stretch row gates nothing,
+        and a project row is the project's own beside those of the specification. A row
+        measured at fewer corners leaves the others empty. The rows of the other bandwidth
+        settings, power-down and the bias tree's matching are listed in section 5.""")
     table = []
     for row in rows:
+        if row.bench in MODE_BENCHES:
+            continue
         label = row.label + " (stretch)" * row.stretch + " (project row)" * (not row.locked)
         digits = DIGITS.get(row.name, 4)
         figures = [("at least " if bounds.get((row.name, corner)) else "") + show(row.by_corner.get(corner), digits)
@@ -1305,6 +1399,122 @@ def model_table(sweep, measured, corners, titles, recorded):
     return list_table(["figure", "source", *titles, "unit"], rows, [28, 24, 10, 10, 10, 18])
 
 
+# ----------------------------------------------------------------------------
+# Bandwidth settings and power-down
+# ----------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def bench_prints(folder, bench, corner, names):
+    """{name: value} of figures that one run of a bench printed in its run.log, each exactly once."""
+    path = Path(folder) / "spec" / bench / corner / "run.log"
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match and match[1] in names:
+            found.setdefault(match[1], []).append(match[2])
+    values = {}
+    for name in names:
+        texts = found.get(name, [])
+        if len(texts) != 1:
+            raise InputError(f"{path} prints {name} {len(texts)} times, expected once")
+        values[name] = number(texts[0], f"{path} {name}")
+    return values
+
+
+@dataclasses.dataclass
+class Modes:
+    """What the modes and power-down benches of run A printed beside their rows, {corner: ...}."""
+    prints: dict
+    outputs: dict
+
+
+def read_modes(folder, rows, corners):
+    """The unjudged figures of the modes and power-down benches at every corner where their rows ran,
+    each cutoff checked against its row."""
+    by_name = {row.name: row for row in rows}
+    if missing := [name for _, _, name in SETTINGS if name not in by_name]:
+        raise InputError(f"run A has no row {', '.join(missing)}")
+    names = [pattern.format(setting=setting) for setting, _, _ in SETTINGS for pattern in MODE_PRINTS]
+
+    def ran(bench, corner):
+        return any(corner in row.by_corner for row in rows if row.bench == bench)
+
+    prints, outputs = {}, {}
+    for corner in corners:
+        if ran("modes", corner):
+            prints[corner] = bench_prints(folder, "modes", corner, names)
+            for setting, _, name in SETTINGS:
+                printed = prints[corner][f"cutoff_bw{setting}_hz"]
+                judged = by_name[name].by_corner.get(corner)
+                if judged is not None and not math.isclose(printed, judged, rel_tol=SAME_CUTOFF_TOLERANCE):
+                    raise InputError(f"the modes bench of run A prints a cutoff of {show(printed)} Hz at BW ="
+                                     f" {setting} at {corner}, and row {name} gives {show(judged)} Hz")
+        if ran("powerdown", corner):
+            outputs[corner] = bench_prints(folder, "powerdown", corner, [POWERDOWN_PRINT])[POWERDOWN_PRINT]
+    return Modes(prints, outputs)
+
+
+def modes_section(rows, modes, corners, titles):
+    by_name = {row.name: row for row in rows}
+
+    def printed(pattern, setting):
+        return [show(modes.prints[corner][pattern.format(setting=setting)]) if corner in modes.prints else ""
+                for corner in corners]
+
+    cutoffs, draws = [], []
+    for setting, share, name in SETTINGS:
+        row = by_name[name]
+        cutoffs.append([setting, show(NOMINAL_CUTOFF_HZ * share), show_limit(row.minimum, row.maximum),
+                        *[show(row.by_corner.get(corner)) for corner in corners], status_text(row), row.run])
+        draws.append([setting, *printed(MODE_PRINTS[1], setting), *printed(MODE_PRINTS[2], setting)])
+
+    supply = by_name.get("supply_current")
+    limit = f"The {show(supply.maximum)} uA limit" if supply and supply.maximum is not None else "The limit"
+    typical = corners[0]
+    top = SETTINGS[-1][0]
+    highest = ""
+    if typical in modes.prints:
+        highest = f"""At BW = {top} the filter draws
+            {show(modes.prints[typical][MODE_PRINTS[1].format(setting=top)])} uA at {typical}."""
+    source = by_name[SETTINGS[0][2]].source or "no run"
+
+    # the output level goes beside the power-down current rows
+    listed = [row for row in rows if row.bench in MODE_BENCHES[1:]]
+    others = [[row.label, show_limit(row.minimum, row.maximum),
+               *[show(row.by_corner.get(corner)) for corner in corners], row.unit, status_text(row), row.run]
+              for row in listed]
+    after = max((count for count, row in enumerate(listed) if row.figure == POWERDOWN_CURRENT), default=-1) + 1
+    others.insert(after, ["output level in power-down", show_limit(None, None),
+                          *[show(modes.outputs.get(corner)) for corner in corners], "mV", "measured, no row", "A"])
+
+    return heading("5. Bandwidth settings and power-down") + paragraph(f"""
+        BW1 and BW0 select the cutoff. The bias tree scales every current of the filter but that
+        of its own reference leg to 1/4, 1/2, 1 or 2 times IREF, so the Gm of every
+        transconductor and the cutoff scale in the same ratio. BW = {SIGNOFF_SETTING} is the
+        setting of the specification. The cutoff at each setting, at the nominal reference
+        current, is listed below with the row of run A that judges it.""") \
+        + list_table(["BW", "nominal cutoff (Hz)", "limit (Hz)", *titles, "status", "run"], cutoffs,
+                     [6, 12, 12, 14, 14, 14, 18, 10]) + paragraph(f"""
+        The supply current and the input-referred noise at each setting are listed below, as the
+        modes bench of run A ({source}) prints them. The current is taken from an operating point
+        and the noise is integrated from 0.1 Hz to 1 kHz and divided by the gain at 1 Hz. {limit}
+        of the supply current row is that of the 100 Hz setting (BW = {SIGNOFF_SETTING}), and no
+        row judges the current at the other settings. {highest}""") \
+        + list_table(["BW", *[f"supply current, {title} (uA)" for title in titles],
+                      *[f"noise, {title} (uVrms)" for title in titles]], draws,
+                     [6, 15, 15, 15, 15, 15, 15]) + paragraph("""
+        The rows of power-down, of a change of setting and of the bias tree's matching are listed
+        below with their status in run A. The output level in power-down, which the power-down
+        bench prints and no row judges, is the larger of the two outputs over the last 2 ms of
+        power-down.""") \
+        + list_table(["figure", "limit", *titles, "unit", "status", "run"], others,
+                     [28, 10, 10, 10, 10, 7, 15, 6])
+
+
 def model_thd_at(sweep, corner, amplitude):
     """The model's THD at an amplitude inside its sweep, None beyond it."""
     amplitudes, distortion = sweep.thd[corner]
@@ -1335,7 +1545,7 @@ def curves(sweep, measured, plot_paths, out, corners, config, recorded):
         worst_range = f"at least {worst_range}"
     response, noise = (measured[name].source or "no run" for name in ("cutoff", "noise"))
     agreement = offset_agreement(measured.get("offset"), recorded)
-    return heading("5. Typical curves") + paragraph(f"""
+    return heading("6. Typical curves") + paragraph(f"""
         The differential response at the three corners is plotted below at the nominal IREF
         (solid) and at one tenth of it (dashed). The curves are written by the ac and ac_tenth
         benches of run A ({response}).""") \
@@ -1376,34 +1586,35 @@ LAYOUT_TEXT = {
         The output buffer holds the two followers, each in its own p-well isolated by deep n-well
         on VDD, with its body on its source. The sink mirror is placed in common centroid, and
         the power-down switches sit beside the devices that they switch.""",
+    "bias_tree": """
+        The bias tree holds its 76 matched pfet_01v8 units in one common-centroid array of four
+        columns, with a dummy strip at each end of every column, so that the centroid of every
+        leg lies at the centre of the array. The cascodes, the bandwidth switches and the
+        power-down devices are placed below it.""",
 }
 
 
 def layout(blocks, out):
-    lines = heading("6. Layout") + paragraph("""
-        Every block but the bias tree is drawn. Each picture below is rendered from the block's
-        GDS, and each size is the bounding box of its top cell.""")
+    lines = heading("7. Layout") + paragraph("""
+        Every block is drawn. Each picture below is rendered from the block's GDS, and each size
+        is the bounding box of its top cell.""")
     for block in blocks:
         lines += paragraph(LAYOUT_TEXT[block.cell]) + image(block.picture, out, "70%") + paragraph(f"""
             The {block.label} measures {block.width_um:.1f} um by {block.height_um:.1f} um.""")
     return lines
 
 
-def area_section(blocks, tree_um2, overhead):
+def area_section(blocks):
     rows = [[block.label, f"{block.copies} × {block.area_um2:,.0f}", f"{block.copies * block.area_um2:,.0f}",
-             f"drawn, ``{block.cell}.area_um2`` of run {block.key}"] for block in blocks]
-    rows.append(["bias tree", f"devices × {overhead:.2f}", f"{tree_um2:,.0f}", "estimated"])
-    total = sum(block.copies * block.area_um2 for block in blocks) + tree_um2
-    rows.append(["total", "", f"{total:,.0f}", "estimated"])
-    return heading("7. Area") + paragraph("""
-        The area of each drawn block is the one that the LVS of its sign-off run reports, with
-        as many copies as the filter holds. The bias tree is not drawn yet and is estimated from
-        its cell. The areas are listed below in um².""") \
+             f"``{block.cell}.area_um2`` of run {block.key}"] for block in blocks]
+    total = sum(block.copies * block.area_um2 for block in blocks)
+    rows.append(["total", "", f"{total:,.0f}", "sum of the blocks"])
+    return heading("8. Area") + paragraph("""
+        The area of each block is the one that the LVS of its sign-off run reports, with as
+        many copies as the filter holds. The areas are listed below in um².""") \
         + list_table(["block", "basis", "area (um²)", "figure"], rows, [25, 25, 15, 35]) + paragraph(f"""
-        The bias tree is counted as the area of its devices (gate, drain and source) times an
-        overhead factor of {overhead:.2f}, the drawn core's bounding box over the device area of
-        its own schematic. The total leaves out the wiring between the blocks, so the filter's
-        {total / 1e6:.3f} mm² is an estimate.""")
+        The blocks add up to {total / 1e6:.3f} mm². The total leaves out the wiring between the
+        blocks.""")
 
 
 def document(parts, draft):
@@ -1469,7 +1680,8 @@ def generate(args):
                             signoff_area(folder, cell), picture))
     stale = [run for run in (filter_run, *block_runs) if run.stale]
     if stale and not args.allow_dirty:
-        raise InputError(f"the inputs of run {stale[0].key} differ from the tree: {', '.join(stale[0].stale[:5])}")
+        raise InputError(f"the inputs of run {stale[0].key} differ from the tree: {', '.join(stale[0].stale[:5])};"
+                         f" rerun `{stale[0].command}`")
     recorded = read_recorded(args.mismatch, args.crossings, args.thd_amplitude)
     for record in recorded.records:
         record.stale = stale_inputs(record)
@@ -1483,7 +1695,7 @@ def generate(args):
     nominal = bench_curves(args.signoff, "ac", "response.txt", ("frequency", "response"), CORNERS)
     tenth = bench_curves(args.signoff, "ac_tenth", "response.txt", ("frequency", "response"), CORNERS)
     densities = bench_curves(args.signoff, "noise", "noise_density.txt", ("frequency", "onoise_spectrum"), CORNERS)
-    tree_um2, overhead = bias_tree_estimate(blocks[0])
+    modes = read_modes(args.signoff, rows, CORNERS)
     ports = top_ports(ROOT / "ip" / "geode_lowpass.spice", "geode_lowpass")
     bench_nominal, bench_tenth = fixture(ROOT / "benches" / "ac.sp"), fixture(ROOT / "benches" / "ac_tenth.sp")
 
@@ -1503,9 +1715,10 @@ def generate(args):
         pins(ports),
         conditions(config, bench_nominal, bench_tenth),
         electrical(rows + block_rows, runs, config, commit, date, changed, CORNERS, recorded, bounds, limits),
+        modes_section(rows, modes, CORNERS, [corner_title(corner, config) for corner in CORNERS]),
         curves(sweep, {row.name: row for row in rows}, paths, args.out, CORNERS, config, recorded),
         layout(blocks, args.out),
-        area_section(blocks, tree_um2, overhead),
+        area_section(blocks),
     ]
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(document(parts, args.draft))

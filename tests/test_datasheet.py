@@ -2,6 +2,8 @@
 # test_datasheet.py   Known answers for the datasheet generator's inputs
 # ============================================================================
 
+import csv
+import io
 import json
 import math
 import re
@@ -12,9 +14,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from geode import datasheet, netlist
+from geode import datasheet
 
 CORNERS = datasheet.CORNERS
+ROOT    = datasheet.ROOT
 
 TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
@@ -179,6 +182,9 @@ def test_cell_sources_of_a_run():
         "extracted core, capacitor array, output buffer, other blocks schematic"
     assert datasheet.cell_sources(drawn + text) == \
         "extracted core, capacitor array, output buffer, other blocks schematic"
+    tree = "* bias_tree, extracted by Magic\n.subckt bias_tree A B\n.ends\n"
+    assert datasheet.cell_sources(tree + text.split("* bias_tree")[0] + drawn) == \
+        "extracted core, capacitor array, output buffer, bias tree"
 
 
 # ----------------------------------------------------------------------------
@@ -297,18 +303,19 @@ def test_generator_refuses_a_missing_sweep(tmp_path, capsys):
 # Recorded runs
 # ----------------------------------------------------------------------------
 # The folders under tests/cases/recorded/ are shortened runs of the real make
-# targets, made with no local change in their inputs by
+# targets, made by
 #     make mismatch MISMATCH_SAMPLES=3                             at 2218a8b
-#     make crossings CROSSINGS="ss_0c_1v98_high ff_70c_1v62_low"   at 1a08038
+#     make crossings CROSSINGS=tt_0c_1v98_nom                      at 881f74b
 #     make thd-amplitude THD_AMPLITUDES=0.4,1.2                    at 1a08038
 # and copied with their run.txt, each command's spec/values.csv and
 # spec/table.md, and the first cells.spice of each bench, cut down to its
-# comment, .subckt and .ends lines.
+# comment, .subckt and .ends lines.  The crossing run had local changes in
+# six of its inputs, as its record counts; the other two had none.
 
 CASES = Path(__file__).resolve().parent / "cases" / "recorded"
 
-CROSSING_CUTOFF_SS = 86.37685
-CROSSING_CUTOFF_FF = 111.9351
+CROSSING        = "tt_0c_1v98_nom"
+CROSSING_CUTOFF = {"10": 96.10161, "11": 190.205}
 
 
 def copy_case(tmp_path, name):
@@ -382,14 +389,47 @@ def test_mismatch_spreads_of_the_recorded_case(tmp_path):
 
 def test_crossings_of_the_recorded_case(tmp_path):
     record, crossings = datasheet.read_crossings(copy_case(tmp_path, "crossings"))
-    assert record.key == "E" and len(record.commands) == 3
-    assert sorted(crossings) == ["ac.cutoff_hz", "ac_tenth.cutoff_hz", "transconductor.tc_dc_gain",
-                                 "transconductor.tc_gm_ns"]
-    cutoff = crossings["ac.cutoff_hz"]
-    assert cutoff.by_corner == {"ss_0c_1v98_high": CROSSING_CUTOFF_SS, "ff_70c_1v62_low": CROSSING_CUTOFF_FF}
-    assert cutoff.source == "extracted core, other blocks schematic"
-    assert crossings["transconductor.tc_dc_gain"].source == "extracted core"
-    assert crossings["transconductor.tc_dc_gain"].unit == "V/V"
+    assert (record.key, record.commit, record.changed, len(record.commands)) == ("E", "881f74b", 6, 2)
+    assert sorted(crossings) == [("10", "ac.cutoff_hz"), ("10", "ac_tenth.cutoff_hz"),
+                                 ("10", "transconductor.tc_dc_gain"), ("10", "transconductor.tc_gm_ns"),
+                                 ("11", "ac.cutoff_hz"), ("11", "ac_tenth.cutoff_hz")]
+    for setting, cutoff in CROSSING_CUTOFF.items():
+        assert crossings[setting, "ac.cutoff_hz"].by_corner == {CROSSING: cutoff}
+        assert crossings[setting, "ac.cutoff_hz"].setting == setting
+    assert crossings["11", "ac_tenth.cutoff_hz"].by_corner == {CROSSING: 18.96474}
+    assert crossings["10", "ac_tenth.cutoff_hz"].by_corner == {CROSSING: 9.365249}
+    assert crossings["11", "ac.cutoff_hz"].source == "extracted core, capacitor array, output buffer, bias tree"
+    assert crossings["10", "transconductor.tc_dc_gain"].source == "extracted core"
+    assert crossings["10", "transconductor.tc_dc_gain"].unit == "V/V"
+
+
+@pytest.mark.parametrize("option, expected", [
+    ("", "10"), (" --at bw0=1", "11"), (" --at bw0=1.0", "11"), (" --at bw1=0", "00"), (" --at bw1=0.0", "00"),
+])
+def test_setting_of_a_crossing_command(option, expected):
+    command = datasheet.parse_command(f"signoff sim crossings/crossings.toml ac --corner {CROSSING}{option}"
+                                      " --out build/crossings/x", "here")
+    assert datasheet.command_setting(command, "here") == expected
+
+
+@pytest.mark.parametrize("option", ["bw0=0,1", "bw0=0.5", "bw0=2", "vdd=1.62", "pd=1"])
+def test_crossing_command_of_no_single_setting_fails(option):
+    command = datasheet.parse_command(f"signoff sim crossings/crossings.toml ac --corner {CROSSING} --at {option}"
+                                      " --out build/crossings/x", "here")
+    with pytest.raises(datasheet.InputError, match="bw|setting|not 0 or 1"):
+        datasheet.command_setting(command, "here")
+
+
+def test_crossing_record_without_bw11_or_with_a_setting_twice_fails(tmp_path):
+    folder = copy_case(tmp_path, "crossings")
+    record = folder / "run.txt"
+    lines = record.read_text().splitlines(keepends=True)
+    record.write_text("".join(line for line in lines if "--at bw0=1" not in line))
+    with pytest.raises(datasheet.InputError, match="no ac.cutoff_hz at BW = 11"):
+        datasheet.read_crossings(folder)
+    record.write_text("".join(line * (1 + ("--at bw0=1" in line)) for line in lines))
+    with pytest.raises(datasheet.InputError, match="at BW = 11 comes from two commands"):
+        datasheet.read_crossings(folder)
 
 
 def test_thd_points_of_the_recorded_case(tmp_path):
@@ -464,6 +504,11 @@ def test_crossing_and_thd_outputs_with_a_figure_missing_fail(tmp_path):
     with pytest.raises(datasheet.InputError, match="crossing_cutoff_tenth"):
         datasheet.read_crossings(folder)
 
+    folder = Path(shutil.copytree(CASES / "crossings", tmp_path / "again"))
+    edit(folder / "bw11" / "spec" / "values.csv", f"{CROSSING} bw0=1.0", f"{CROSSING} bw0=0.0")
+    with pytest.raises(datasheet.InputError, match="no place"):
+        datasheet.read_crossings(folder)
+
     folder = copy_case(tmp_path, "thd-amplitude")
     edit(folder / "thd" / "spec" / "values.csv", "ss_0c_1v62 amplitude=1.2", "ss_0c_1v62 amplitude=1.1")
     with pytest.raises(datasheet.InputError, match="no place"):
@@ -535,20 +580,34 @@ def test_shortened_runs_are_only_a_draft(tmp_path):
     datasheet.check_recorded(recorded, config, draft=True)
     for spread in recorded.spreads.values():
         spread.values = np.resize(spread.values, 30)
-    with pytest.raises(datasheet.InputError, match="2 of the 8 crossings"):
+    with pytest.raises(datasheet.InputError, match="1 of the 8 crossings"):
         datasheet.check_recorded(recorded, config, draft=False)
 
 
 @pytest.mark.parametrize("first, second", [(86.4, 112.0), (112.0, 86.4)])
 def test_crossing_table_gives_least_and_greatest_in_either_order(tmp_path, first, second):
     recorded = recorded_cases(tmp_path)
-    recorded.crossings = {"ac.cutoff_hz": datasheet.Crossing(
-        "ac.cutoff_hz", "Hz", "extracted core", {"ss_0c_1v98_high": first, "ff_70c_1v62_low": second})}
+    recorded.crossings = {("10", "ac.cutoff_hz"): datasheet.Crossing(
+        "ac.cutoff_hz", "10", "Hz", "extracted core", {"ss_0c_1v98_high": first, "ff_70c_1v62_low": second})}
     lines = datasheet.crossing_table(recorded, {"ac.cutoff_hz": (80.0, 120.0)})
     cells = [line.strip(" *-") for line in lines[lines.index(".. list-table::"):] if line.startswith("  ")]
     least = "ss_0c_1v98_high" if first < second else "ff_70c_1v62_low"
     greatest = "ff_70c_1v62_low" if first < second else "ss_0c_1v98_high"
-    assert cells[-8:] == ["cutoff", "80 to 120", "86.4", least, "112", greatest, "Hz", "extracted core"]
+    assert cells[-9:] == ["cutoff", "10", "80 to 120", "86.4", least, "112", greatest, "Hz", "extracted core"]
+
+
+def test_crossing_table_judges_bw11_by_the_row_of_that_setting(tmp_path):
+    recorded = recorded_cases(tmp_path)
+    limits = {"ac.cutoff_hz": (80.0, 120.0), "ac_tenth.cutoff_hz": (8.0, 12.0), "modes.cutoff_bw11_hz": (160.0, 240.0)}
+    lines = datasheet.crossing_table(recorded, limits)
+    cells = [line.strip(" *-") for line in lines if line.startswith(("   * -", "     -"))]
+    rows = [cells[count:count + 9] for count in range(9, len(cells), 9)]
+    assert [row[:3] for row in rows] == [
+        ["cutoff", "10", "80 to 120"], ["cutoff", "11", "160 to 240"],
+        ["cutoff at one tenth of IREF", "10", "8 to 12"], ["cutoff at one tenth of IREF", "11", "none"],
+        ["transconductor Gm", "10", "none"], ["transconductor DC gain", "10", "none"]]
+    assert rows[1][3:7] == ["190.2", CROSSING, "190.2", CROSSING]
+    assert "at BW = 10, and the ac benches again at BW = 11 (run E)" in " ".join(lines)
 
 
 def range_row(by_corner):
@@ -571,34 +630,52 @@ def test_dynamic_range_is_a_bound_where_1pct_was_not_reached(tmp_path):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def test_device_area_follows_parameters(tmp_path):
-    (tmp_path / "cells.spice").write_text(
-        ".subckt pair A B params: area=50\n"
-        "xa A B 0 0 sky130_fd_pr__nfet_01v8 L=4 W={area/4} ad={0.0725*area} as={0.0725*area}\n"
-        "xc A 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20\n"
-        ".ends pair\n"
-        ".subckt top A B\n"
-        "x1 A B pair area=200\n"
-        "x2 A B pair\n"
-        ".ends top\n")
-    cells = netlist.read_subcircuits(tmp_path)
-    assert datasheet.device_area(cells, "pair") == pytest.approx(50 + 2 * 3.625)
-    assert datasheet.device_area(cells, "top") == pytest.approx(200 + 2 * 14.5 + 50 + 2 * 3.625)
+def test_pin_table_follows_the_top_cell():
+    ports = datasheet.top_ports(ROOT / "ip" / "geode_lowpass.spice", "geode_lowpass")
+    assert ports[-3:] == ["PD", "BW1", "BW0"]
+    text = "\n".join(datasheet.pins(ports))
+    for pin in ("PD", "BW1", "BW0"):
+        assert f"   * - ``{pin}``\n     - input\n     - " in text
+    assert text.count("static CMOS level of 0 V or VDD") == 3
+    with pytest.raises(datasheet.InputError, match="pin table"):
+        datasheet.pins([port for port in ports if port != "BW0"])
 
 
-def test_device_area_fails_on_a_missing_junction_or_cell(tmp_path):
-    (tmp_path / "cells.spice").write_text(
-        ".subckt pair A B\n"
-        "xa A B 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 ad=0.58\n"
-        ".ends pair\n"
-        ".subckt top A B\n"
-        "x1 A B other\n"
-        ".ends top\n")
-    cells = netlist.read_subcircuits(tmp_path)
-    with pytest.raises(datasheet.InputError, match="pair"):
-        datasheet.device_area(cells, "pair")
-    with pytest.raises(datasheet.InputError, match="no subcircuit other"):
-        datasheet.device_area(cells, "top")
+def write_deck(folder, extra=""):
+    (folder / "benches").mkdir(exist_ok=True)
+    (folder / "benches" / "fixture.spice").write_text(
+        ".param vcm = 0.9\n.param pd  = 0\n.param bw1 = 1\n.param bw0 = 0\n.param bw1_set = {bw1}\n"
+        "Rsp   SP    INP   22k\nClp   OUTP  VSS   4p\n" + extra)
+    deck = folder / "ac.sp"
+    deck.write_text("title\n.include ../ip/geode_lowpass.spice\n.include $ROOT/benches/fixture.spice\n"
+                    ".param iref = 15n\n")
+    return deck
+
+
+def test_bench_fixture_is_read_through_its_include(tmp_path):
+    found = datasheet.fixture(write_deck(tmp_path), root=tmp_path)
+    assert found == pytest.approx({"vcm_v": 0.9, "iref_a": 15e-9, "source_ohm": 22e3, "load_f": 4e-12,
+                                   "pd": 0, "bw1": 1, "bw0": 0})
+    assert datasheet.fixture(ROOT / "benches" / "ac_tenth.sp")["iref_a"] == pytest.approx(2e-9)
+
+
+def test_bench_fixture_missing_or_doubled_fails(tmp_path):
+    deck = write_deck(tmp_path, ".param vcm = 1.0\n")
+    with pytest.raises(datasheet.InputError, match="expected one vcm, found 2"):
+        datasheet.fixture(deck, root=tmp_path)
+    (tmp_path / "benches" / "fixture.spice").unlink()
+    with pytest.raises(datasheet.InputError, match="missing"):
+        datasheet.fixture(deck, root=tmp_path)
+
+
+@pytest.mark.parametrize("name, level", [("bw0", 1), ("bw1", 0), ("pd", 1)])
+def test_conditions_refuse_a_bench_off_the_specification_setting(name, level):
+    config = datasheet.read_config("signoff/geode_lowpass.toml")
+    nominal = datasheet.fixture(ROOT / "benches" / "ac.sp")
+    tenth = datasheet.fixture(ROOT / "benches" / "ac_tenth.sp")
+    assert "   * - bandwidth select BW1 BW0\n     - 10\n" in "\n".join(datasheet.conditions(config, nominal, tenth))
+    with pytest.raises(datasheet.InputError, match="mode levels"):
+        datasheet.conditions(config, dict(nominal, **{name: level}), tenth)
 
 
 def test_signoff_area_is_read_from_the_report(tmp_path):
@@ -637,8 +714,191 @@ def test_cell_box_of_the_named_cell(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Bandwidth settings and power-down
+# ----------------------------------------------------------------------------
+# tests/cases/modes/ holds the outputs of
+#     signoff sim signoff/geode_lowpass.toml ac modes powerdown bandwidth_step
+#         --corner tt_27c_1v80,ss_0c_1v62,ff_70c_1v98 -j 2 --out filter
+#     signoff sim signoff/geode_lowpass.toml tree_match --corner tt_27c_1v80
+#         --samples 30 -j 2 --out tree_match
+# at 881f74b, cut down as the recorded cases are, with the run.log of every
+# modes and powerdown run kept whole.  A whole `signoff run` writes the same
+# tables into one folder, with each row only at its own corners.
+
+MODES = Path(__file__).resolve().parent / "cases" / "modes"
+
+
+def modes_values():
+    """{row: {place: value}} of the modes case, each row at its configured corners only."""
+    corners = {row["name"]: row.get("corners") for row in datasheet.read_config("signoff/geode_lowpass.toml").rows}
+    measured = {}
+    for run in ("filter", "tree_match"):
+        for name, values in datasheet.read_values(MODES / run / "spec" / "values.csv").items():
+            measured[name] = {value.where: value.value for value in values
+                              if not corners[name] or value.corner in corners[name]}
+    return measured
+
+
+def modes_signoff(folder, extra=None):
+    """A sign-off folder of the filter with the rows and bench outputs of the modes case."""
+    write_signoff(folder, "signoff/geode_lowpass.toml", modes_values() | (extra or {}), "geode_lowpass")
+    for run in ("filter", "tree_match"):
+        for bench in (MODES / run / "spec").iterdir():
+            if bench.is_dir():
+                shutil.copytree(bench, folder / "spec" / bench.name, dirs_exist_ok=True)
+    config = datasheet.read_config("signoff/geode_lowpass.toml")
+    _, _, rows = datasheet.read_signoff("A", folder, config.path, "signoff/pending", draft=False)
+    return rows
+
+
+def test_bench_prints_are_read_once_each(tmp_path):
+    run = tmp_path / "spec" / "modes" / "tt_27c_1v80"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("gain_1hz_db         =  -8.557578e-02\nidd_bw10_ua = 1.1672\n"
+                                 "Note: idd_bw11_ua = 9\nidd_bw11_ua = 2.28365\n")
+    found = datasheet.bench_prints(tmp_path, "modes", "tt_27c_1v80", ["idd_bw10_ua", "idd_bw11_ua", "gain_1hz_db"])
+    assert found == {"idd_bw10_ua": 1.1672, "idd_bw11_ua": 2.28365, "gain_1hz_db": -0.08557578}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("idd_bw10_ua = 1.1672\n", "prints idd_bw11_ua 0 times"),
+    ("idd_bw10_ua = 1.1672\nidd_bw11_ua = 2.3\nidd_bw11_ua = 2.4\n", "prints idd_bw11_ua 2 times"),
+    ("idd_bw10_ua = 1.1672\nidd_bw11_ua = high\n", "not a number"),
+])
+def test_missing_or_garbled_bench_prints_fail(tmp_path, text, message):
+    run = tmp_path / "spec" / "modes" / "tt_27c_1v80"
+    run.mkdir(parents=True)
+    if text is not None:
+        (run / "run.log").write_text(text)
+    with pytest.raises(datasheet.InputError, match=message):
+        datasheet.bench_prints(tmp_path, "modes", "tt_27c_1v80", ["idd_bw10_ua", "idd_bw11_ua"])
+
+
+def test_modes_of_the_case(tmp_path):
+    rows = modes_signoff(tmp_path / "filter")
+    modes = datasheet.read_modes(tmp_path / "filter", rows, CORNERS)
+    assert sorted(modes.prints) == sorted(CORNERS) and sorted(modes.outputs) == sorted(CORNERS)
+    assert modes.prints["tt_27c_1v80"]["idd_bw00_ua"] == 0.314347
+    assert modes.prints["tt_27c_1v80"]["idd_bw11_ua"] == 2.28365
+    assert modes.prints["ff_70c_1v98"]["irn_bw11_uvrms"] == 172.09
+    assert modes.prints["ss_0c_1v62"]["cutoff_bw10_hz"] == 86.4889
+    assert modes.outputs == {"tt_27c_1v80": 3.733e-05, "ss_0c_1v62": 1.2861e-05, "ff_70c_1v98": 0.000167959}
+    by_name = {row.name: row for row in rows}
+    assert by_name["power_down_current_typical"].by_corner == {"tt_27c_1v80": 0.107499}
+    assert by_name["tree_match_ib2"].label == "random error of tree output IB2, sigma of 30 samples"
+    assert by_name["tree_match_ib2"].by_corner == {"tt_27c_1v80": pytest.approx(0.5879325789082164)}
+
+
+@pytest.mark.parametrize("setting, factor", [("01", 2), ("01", 0.5), ("10", 2), ("11", 0.5)])
+def test_modes_whose_cutoff_is_not_the_row_fail(tmp_path, setting, factor):
+    rows = modes_signoff(tmp_path / "filter")
+    path = tmp_path / "filter" / "spec" / "modes" / "ss_0c_1v62" / "run.log"
+    text = path.read_text()
+    printed = re.search(rf"(?m)^cutoff_bw{setting}_hz = (\S+)$", text)
+    path.write_text(text.replace(printed[0], f"cutoff_bw{setting}_hz = {float(printed[1]) * factor:g}"))
+    with pytest.raises(datasheet.InputError, match=f"BW = {setting} at ss_0c_1v62"):
+        datasheet.read_modes(tmp_path / "filter", rows, CORNERS)
+
+
+def test_modes_without_their_log_fail(tmp_path):
+    rows = modes_signoff(tmp_path / "filter")
+    (tmp_path / "filter" / "spec" / "powerdown" / "ff_70c_1v98" / "run.log").unlink()
+    with pytest.raises(datasheet.InputError, match="powerdown/ff_70c_1v98/run.log is missing"):
+        datasheet.read_modes(tmp_path / "filter", rows, CORNERS)
+
+
+def table_rows(lines, columns):
+    """The body rows of the last list-table in lines."""
+    start = max(count for count, line in enumerate(lines) if line == ".. list-table::")
+    cells = []
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            cells.append([line[7:]])
+        elif line.startswith("     -"):
+            cells[-1].append(line[7:])
+        elif cells and not line:
+            break
+    assert all(len(row) == columns for row in cells)
+    return cells[1:]
+
+
+def test_modes_section_of_the_case(tmp_path):
+    rows = modes_signoff(tmp_path / "filter")
+    modes = datasheet.read_modes(tmp_path / "filter", rows, CORNERS)
+    lines = datasheet.modes_section(rows, modes, CORNERS, ["tt", "ss", "ff"])
+    text = "\n".join(lines)
+    assert lines[0] == "5. Bandwidth settings and power-down"
+
+    start = next(count for count, line in enumerate(lines) if line.startswith("The supply current and the input"))
+    cutoffs = table_rows(lines[:start], 8)
+    assert cutoffs == [
+        ["00", "25", "20 to 30", "24.33", "21.63", "27.73", "met", "A"],
+        ["01", "50", "40 to 60", "48.8", "43.4", "55.5", "met", "A"],
+        ["10", "100", "80 to 120", "97.18", "86.49", "110.3", "met", "A"],
+        ["11", "200", "160 to 240", "192", "171", "217.5", "met", "A"],
+    ]
+    end = next(count for count, line in enumerate(lines) if line.startswith("The rows of power"))
+    draws = table_rows(lines[:end], 7)
+    assert draws[0] == ["00", "0.3143", "0.2837", "0.363", "155.4", "142.2", "173.9"]
+    assert draws[3] == ["11", "2.284", "2.067", "2.623", "155.5", "143.8", "172.1"]
+    paragraph = " ".join(lines[start:])
+    assert "The 2 uA limit of the supply current row is that of the 100 Hz setting (BW = 10)" in paragraph
+    assert "At BW = 11 the filter draws 2.284 uA at tt_27c_1v80." in paragraph
+
+    others = table_rows(lines, 8)
+    assert [row[0] for row in others] == [
+        "supply current in power-down", "supply current in power-down, typical corner", "output level in power-down",
+        "wake-up after PD falls", "settling after BW = 10 to 00", "settling after BW = 00 to 10",
+        *[f"random error of tree output {leg}, sigma of 30 samples" for leg in ("IB1", "IB2", "IB3", "IB4", "IBUF")]]
+    assert others[0] == ["supply current in power-down", "at most 100", "0.1075", "0.03079", "0.8096", "nA", "met", "A"]
+    assert others[1][2:5] == ["0.1075", "", ""]
+    assert others[2] == ["output level in power-down", "none", "3.733e−05", "1.286e−05", "0.000168", "mV",
+                         "measured, no row", "A"]
+    assert others[6][2:] == ["0.4645", "", "", "%", "met", "A"]
+    assert "(extracted core, capacitor array, output buffer, bias tree)" in text
+
+
+def test_modes_section_of_a_draft_without_the_modes_run(tmp_path):
+    folder = tmp_path / "filter"
+    write_signoff(folder, "signoff/geode_lowpass.toml",
+                  {"cutoff": {"tt_27c_1v80": 97.9, "ss_0c_1v62": 87.2, "ff_70c_1v98": 111.1}}, "geode_lowpass")
+    write_runs(folder, "ac", "response.txt", ["frequency", "response"], [np.arange(1.0, 4.0), np.zeros(3)])
+    config = datasheet.read_config("signoff/geode_lowpass.toml")
+    _, _, rows = datasheet.read_signoff("A", folder, config.path, "signoff/pending", draft=True)
+    modes = datasheet.read_modes(folder, rows, CORNERS)
+    assert modes.prints == {} and modes.outputs == {}
+    lines = datasheet.modes_section(rows, modes, CORNERS, ["tt", "ss", "ff"])
+    start = next(count for count, line in enumerate(lines) if line.startswith("The supply current and the input"))
+    assert table_rows(lines[:start], 8)[0] == ["00", "25", "20 to 30", "", "", "", "unmet, not measured", "A"]
+    assert table_rows(lines, 8)[2][2:6] == ["", "", "", "mV"]
+
+
+def test_stale_run_that_lacks_a_row_names_its_command(tmp_path):
+    folder = tmp_path / "filter"
+    write_signoff(folder, "signoff/geode_lowpass.toml", {}, "geode_lowpass")
+    table = folder / "spec" / "table.md"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True) if "BW = 11" not in line))
+    report = json.loads((folder / "report.json").read_text())
+    report["inputs"] = {"signoff/geode_lowpass.toml": "0" * 64}
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.InputError, match="rerun `signoff run signoff/geode_lowpass.toml`"):
+        datasheet.read_signoff("A", folder, "signoff/geode_lowpass.toml", "signoff/pending", draft=False)
+    report["inputs"] = {}
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.InputError, match="row cutoff_200hz is missing from table.md$"):
+        datasheet.read_signoff("A", folder, "signoff/geode_lowpass.toml", "signoff/pending", draft=False)
+
+
+# ----------------------------------------------------------------------------
 # Whole generator
 # ----------------------------------------------------------------------------
+
+def csv_line(fields):
+    text = io.StringIO()
+    csv.writer(text, lineterminator="").writerow(fields)
+    return text.getvalue()
+
 
 def write_signoff(folder, config_path, measured, name, report_figures=None):
     """A sign-off folder whose rows are unmeasured but for those given as {row: {corner: value}}."""
@@ -654,10 +914,11 @@ def write_signoff(folder, config_path, measured, name, report_figures=None):
             where = next(corner for corner, value in figures.items() if value == pick)
             table.append(f"| {about} | {limit} | {pick:.5g} | {row['unit']} | {where} | {min(figures.values()):.5g}"
                          f" | {max(figures.values()):.5g} | met |")
-            values += [f"{row['name']},{corner},{value},{row['unit']},layout" for corner, value in figures.items()]
+            values += [csv_line([row["name"], corner, value, row["unit"], "layout"])
+                       for corner, value in figures.items()]
         else:
             table.append(f"| {about} | {limit} |  | {row['unit']} |  |  |  | not measured |")
-    (folder / "spec").mkdir(parents=True)
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
     write_table(folder / "spec", table)
     write_values(folder / "spec", values)
     (folder / "report.json").write_text(json.dumps({"name": name, "verdict": "OPEN", "inputs": {},
@@ -678,16 +939,14 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     import gdstk
 
     filter_folder, blocks = tmp_path / "filter", tmp_path / "blocks"
-    write_signoff(filter_folder, "signoff/geode_lowpass.toml",
-                  {"cutoff": {"tt_27c_1v80": 97.9, "ss_0c_1v62": 87.2, "ff_70c_1v98": 111.1},
-                   "dynamic_range": {"tt_27c_1v80": 70.0, "ss_0c_1v62": 69.0, "ff_70c_1v98": 68.0}},
-                  "geode_lowpass")
+    modes_signoff(filter_folder, {"dynamic_range": {"tt_27c_1v80": 70.0, "ss_0c_1v62": 69.0, "ff_70c_1v98": 68.0}})
     block_rows = {"transconductor": {"transconductance": {"tt_27c_1v80": 31.5, "ss_0c_1v62": 31.2,
                                                           "ff_70c_1v98": 31.8}},
                   "cap_array": {"capacitor_ratio": {"tt_27c_1v80": 2.001, "ss_0c_1v62": 2.002,
                                                     "ff_70c_1v98": 2.0005}},
-                  "output_buffer": {}}
-    areas = {"transconductor": 5000.0, "cap_array": 20000.0, "output_buffer": 1500.0}
+                  "output_buffer": {},
+                  "bias_tree": {"spread": {"tt_27c_1v80": 6.6e-7, "ss_0c_1v62": 5.7e-7, "ff_70c_1v98": 1.0e-6}}}
+    areas = {"transconductor": 5000.0, "cap_array": 20000.0, "output_buffer": 1500.0, "bias_tree": 4000.0}
     library = gdstk.Library()
     for count, (cell, rows) in enumerate(block_rows.items()):
         write_signoff(blocks / cell, f"signoff/{cell}.toml", rows, cell, {f"{cell}.area_um2": areas[cell]})
@@ -700,6 +959,7 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
                [frequency, 1e-5 / frequency])
     write_runs(blocks / "transconductor", "transconductor", "log.txt", ["x"], [frequency])
     write_runs(blocks / "cap_array", "cap_array", "log.txt", ["x"], [frequency])
+    write_runs(blocks / "bias_tree", "bias_tree", "log.txt", ["x"], [frequency])
 
     (tmp_path / "gds").mkdir()
     for cell in block_rows:
@@ -728,24 +988,35 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     assert datasheet.main(arguments + ["--draft"]) == 0
     text = out.read_text()
     assert text.startswith(".. This file is generated by geode/datasheet.py (`make datasheet`)")
-    for number in range(1, 8):
+    for number in range(1, 9):
         assert f"\n{number}. " in text
     assert "transconductor core measures 100.0 um by 50.0 um" in text
     assert "capacitor array measures 110.0 um by 50.0 um" in text
     assert "output buffer measures 120.0 um by 50.0 um" in text
+    assert "bias tree measures 130.0 um by 50.0 um" in text
+    assert not re.search(r"tree[^.]*(schematic|estimate)", text)
 
-    # drawn areas from the runs, copies counted, the tree estimated
-    assert "     - 4 × 5,000\n     - 20,000\n     - drawn, ``transconductor.area_um2`` of run B\n" in text
-    assert "     - 2 × 20,000\n     - 40,000\n     - drawn, ``cap_array.area_um2`` of run G\n" in text
-    assert "     - 1 × 1,500\n     - 1,500\n     - drawn, ``output_buffer.area_um2`` of run H\n" in text
-    tree = float(re.search(r"   \* - bias tree\n     - devices × \S+\n     - ([\d,]+)\n", text)[1].replace(",", ""))
-    total = float(re.search(r"   \* - total\n     -\n     - ([\d,]+)\n", text)[1].replace(",", ""))
-    assert total == pytest.approx(61500 + tree, abs=1)
+    # areas from the runs, copies counted
+    assert "     - 4 × 5,000\n     - 20,000\n     - ``transconductor.area_um2`` of run B\n" in text
+    assert "     - 2 × 20,000\n     - 40,000\n     - ``cap_array.area_um2`` of run G\n" in text
+    assert "     - 1 × 1,500\n     - 1,500\n     - ``output_buffer.area_um2`` of run H\n" in text
+    assert "     - 1 × 4,000\n     - 4,000\n     - ``bias_tree.area_um2`` of run I\n" in text
+    assert "   * - total\n     -\n     - 65,500\n" in text and "add up to 0.066 mm²" in text
     assert "C1 over C2, drawn capacitor array alone (project row)" in text
     assert "     - 2.001\n     - 2.002\n     - 2.0005\n" in text
-    for key, cell in (("G", "cap_array"), ("H", "output_buffer")):
+    assert "IB1 to IB4 spread, drawn bias tree alone (project row)" in text
+    for key, cell in (("G", "cap_array"), ("H", "output_buffer"), ("I", "bias_tree")):
         assert f"   * - {key}\n     - ``signoff run signoff/{cell}.toml``\n     - SIGNOFF OPEN\n" in text
     assert "extracted core, other blocks schematic" in text and "unmet, not measured" in text
+
+    # the pins and the settings, whose rows stand in section 5 alone
+    for pin in ("PD", "BW1", "BW0"):
+        assert f"   * - ``{pin}``\n     - input\n" in text
+    section4, _, rest = text.partition("5. Bandwidth settings and power-down")
+    section5 = rest.partition("6. Typical curves")[0]
+    assert "   * - supply current in power-down (project row)\n" not in section4
+    assert "   * - 11\n     - 200\n     - 160 to 240\n     - 192\n     - 171\n     - 217.5\n     - met\n" in section5
+    assert "At BW = 11 the filter draws 2.284 uA at tt_27c_1v80." in " ".join(section5.split())
     assert "``signoff run signoff/geode_lowpass.toml``" in text
     assert "Draft." in text
     assert sorted(path.name for path in (out.parent / "plots").iterdir()) == sorted(datasheet.PLOTS.values())
@@ -762,7 +1033,10 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     assert "offset sigma, 3 samples" in text and "     - 8.241\n" in text
     assert "    signoff sim crossings/mismatch.toml offset --corner ss_0c_1v62 --samples 3" in text
     assert "     - 2.728\n" in text and "(extracted core, other blocks schematic)" in text
-    assert f"     - {datasheet.show(CROSSING_CUTOFF_SS)}\n     - ss_0c_1v98_high\n" in text
+    for setting, cutoff in CROSSING_CUTOFF.items():
+        assert f"   * - cutoff\n     - {setting}\n" in text
+        assert f"     - {datasheet.show(cutoff)}\n     - {CROSSING}\n" in text
+    assert "   * - cutoff\n     - 11\n     - 160 to 240\n" in text
     assert "transconductor DC gain" in text
 
     # a block's run without its area stops the generator

@@ -15,7 +15,7 @@ def test_open_reference_voids_the_ac_run(tmp_path):
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
     subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=copy, check=True,
                    capture_output=True, text=True)
-    assert "reference left open" in (copy / "benches" / "ac.sp").read_text()
+    assert "reference left open" in (copy / "benches" / "filter_fixture.spice").read_text()
 
     # the filter simulates the extracted core, so the copy needs its own GDS
     subprocess.run(["make", "--no-print-directory", "layout"], cwd=copy, check=True,

@@ -10,15 +10,26 @@ headroom block bench: least VDS of the transconductor over VCM +-0.2 V
 
 .param vcm=1.0
 
+* bandwidth setting
+* BW1 and BW0 in units of VDD, as in the filter's fixture.  The tree scales
+* every current but its reference leg's by 1/4, 1/2, 1 or 2 for BW = 00 to 11.
+* signoff sets a parameter with --at only where the deck reads it as {name},
+* so the levels are copied before the ratio uses them.
+.param bw1=1
+.param bw0=0
+.param bw1_level={bw1}
+.param bw0_level={bw0}
+.param ratio={pow(2, 2*bw1_level + bw0_level - 2)}
+
 * supply
 vdd       VDD   0     {vdd}
 vbias     VB    0     {vdd}
 vtree     VT    0     {vdd}
 
-* ideal PTAT IB and the PCAS diode of the tree, 20 nA at 27 C
-bib       VB    IB    i=20n*(temper+273.15)/300.15
+* ideal PTAT IB and the PCAS diode of the tree, 20 nA at 27 C and BW = 10
+bib       VB    IB    i={ratio}*20n*(temper+273.15)/300.15
 xpcas     PCAS  PCAS  VT    VT   sky130_fd_pr__pfet_01v8 L=20  W=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
-bpcas     PCAS  0     i=20n*(temper+273.15)/300.15
+bpcas     PCAS  0     i={ratio}*20n*(temper+273.15)/300.15
 
 * unity feedback as in the filter, input swept over full scale
 vin       INP   0     {vcm}

@@ -1,4 +1,0 @@
-* The cells of bench cap_array
-* cap_array
-.subckt cap_array C1 C2 VSS
-.ends cap_array

@@ -262,3 +262,47 @@ The whole run was made with `make crossings JOBS=2` at commit 2ee64e8, with no l
 | tc_dc_gain | 478.6 | 536.1 | 444.9 | 627.5 | 522.6 | 518.8 | 556.2 | 462.2 |
 
 The cutoffs lie 0.2 % to 0.4 % below those of the extracted core alone (section 14.6), as at the three corners (note 45). The capacitor bench gave C1/C2 of 1.99970 to 1.99976 and the follower bench a gain of 0.99189 to 0.99206 at the eight crossings, read from each run's log.
+
+## 14.8 BW = 11
+
+At BW = 11 the bias tree doubles every current of the filter but that of its own reference leg. Every VGS and VSG of the transconductor grows with it, and the long pfet_01v8 load stacks of the unit pairs and of the main OTA grow most, so the diode-side drains that they set move down towards the common sources below them. The question is whether the transconductor keeps the 0.1 V of VDS of the headroom budget at every crossing, and in particular whether the main OTA's diode-side cascode does at ff_70c_1v62_low, the crossing with the least headroom at BW = 10 (section 14.3.2).
+
+`make crossings` therefore runs the headroom bench and the filter's two ac benches a second time, at BW = 11, at the same eight crossings and in the same record:
+
+    signoff sim crossings/crossings.toml headroom ac ac_tenth \
+        --corner ss_0c_1v98_high,ff_70c_1v62_low,ss_0c_1v62_low,ff_70c_1v98_high,fs_0c_1v62_nom,sf_70c_1v98_nom,tt_0c_1v98_nom,tt_70c_1v62_nom \
+        --at bw0=1 -j 2 --out build/crossings/bw11
+
+The filter's decks take BW1 and BW0 from their fixture as the parameters `bw1` and `bw0`, in units of VDD. The headroom bench takes the same two parameters with the same defaults (1 and 0) and scales its ideal IB and PCAS currents by the setting's ratio of 1/4, 1/2, 1 or 2, so one `--at bw0=1` sets every deck of the command. At the defaults the bench is unchanged. The bench's own error line judges the input devices and tails against 0.1 V. The cascodes have no error line, so min_vds_cascode_v is compared with the same 0.1 V in the table below.
+
+The figures of the whole run at BW = 11 are to be entered in the table below.
+
+| figure | ss_0c_1v98_high | ff_70c_1v62_low | ss_0c_1v62_low | ff_70c_1v98_high | fs_0c_1v62_nom | sf_70c_1v98_nom | tt_0c_1v98_nom | tt_70c_1v62_nom |
+|---|---|---|---|---|---|---|---|---|
+| min_vds_v | | | | | | | | |
+| min_vds_att_v | | | | | | | | |
+| min_vds_main_v | | | | | | | | |
+| min_vds_cascode_v | | | | | | | | |
+| min_vsd_feed_v | | | | | | | | |
+| track_err_mv | | | | | | | | |
+| cutoff (Hz) | | | | | | | | |
+| cutoff at one tenth of IREF (Hz) | | | | | | | | |
+
+### 14.8.1 Trial of one crossing
+
+A trial of one crossing was made with `make crossings CROSSINGS=tt_0c_1v98_nom JOBS=2` at commit 881f74b. Its record counts local changes in six of its inputs: the headroom bench's new parameters, and five deck templates of the model's bench, which no crossing bench reads. Make was told to keep the built GDS of the transconductor, capacitor array and output buffer (`-o`), because only the shared drawing module had changed since they were drawn, by two helpers that the bias tree alone uses. No run printed an `Error:` line. The figures of the trial are listed below beside those of the same record at BW = 10.
+
+| figure (tt_0c_1v98_nom) | BW = 10 | BW = 11 |
+|---|---|---|
+| min_vds_v | 0.14102 | 0.14671 |
+| min_vds_att_v | 0.32344 | 0.30332 |
+| min_vds_main_v | 0.14102 | 0.14671 |
+| min_vds_cascode_v | 0.29047 | 0.30478 |
+| min_vsd_feed_v | 0.58704 | 0.58176 |
+| min_vsd_load_v | 0.77947 | 0.77971 |
+| min_vgl_v | 0.77015 | 0.66283 |
+| track_err_mv | 1.2474 | 0.8585 |
+| cutoff (Hz) | 96.102 | 190.21 |
+| cutoff at one tenth of IREF (Hz) | 9.3652 | 18.965 |
+
+The trial crossing is cold and at the high supply, where the cascodes have far more VDS than at ff_70c_1v62_low (section 14.3.2), so it cannot answer the question. The headroom bench run alone at ff_70c_1v62_low and BW = 11 is described in note 47.
