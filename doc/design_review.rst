@@ -400,7 +400,9 @@ is four times as wide as an output cascode, so that it runs at the outputs'
 density of the 25 Hz setting and every unit keeps at least 0.14 V across
 it at all four.
 
-The plan put the tree's random match at 0.56 % a leg. Against IREF, which
-adds the reference leg's error, the kit gives each output about 0.85 % at
-BW = 10 over 30 seeds, and the rows hold each output's own error instead,
-as the plan's figure does.
+The plan put the tree's random match at 0.56 % a leg. The rows hold each
+output's own error, as the plan's figure does, and the sign-off run of
+commit e50e214 gives 0.46 % to 0.59 % over 30 seeds at BW = 10. The
+reference leg's error, common to every output, adds 0.62 % at BW = 10 and
+0.79 % at BW = 11 (note 60), so each output lies about 0.8 % from IREF at
+one sigma at BW = 10.
