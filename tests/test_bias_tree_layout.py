@@ -30,17 +30,8 @@ GROUPS = {"IB1": ["IB1"], "IB2": ["IB2"], "IB3": ["IB3"], "IB4": ["IB4"], "IBUF"
 # Layers and connections
 # ----------------------------------------------------------------------------
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
-LABELS = {(68, 5): "met1", (69, 5): "met2"}
-CUTS   = {"licon": ("li", "poly", "sd", "tap"), "mcon": ("li", "met1"), "via": ("met1", "met2")}
-BUCKET = 5000
-
-
-def buckets(box):
-    for i in range(box[0] // BUCKET, box[2] // BUCKET + 1):
-        for j in range(box[1] // BUCKET, box[3] // BUCKET + 1):
-            yield i, j
+LAYERS = layout_cases.DEVICE_LAYERS
+LABELS = layout_cases.DEVICE_LABELS
 
 
 def split_diffusion(boxes):
@@ -69,48 +60,6 @@ def split_diffusion(boxes):
             gates.append({"box": tuple(box), "size": (length, width), "poly": poly,
                           "pieces": (first + k, first + k + 1)})
     return gates, pieces
-
-
-def trace(boxes, pieces):
-    """Union-find over the conductors: touching shapes of a layer, and shapes joined by a cut."""
-    nodes = [(layer, box) for layer in ("poly", "tap", "li", "met1", "met2") for box in boxes[layer]]
-    nodes += [("sd", box) for box in pieces]
-    parent = list(range(len(nodes)))
-
-    def find(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    grid = defaultdict(list)
-    for k, (layer, box) in enumerate(nodes):
-        for cell in buckets(box):
-            for other in grid[layer, cell]:
-                width, height = overlap(box, nodes[other][1])
-                if width >= 0 and height >= 0 and width + height > 0:
-                    parent[find(k)] = find(other)
-            grid[layer, cell].append(k)
-    for cut, layers in CUTS.items():
-        for box in boxes[cut]:
-            joined = {other for cell in buckets(box) for layer in layers for other in grid[layer, cell]
-                      if min(overlap(box, nodes[other][1])) > 0}
-            for other in joined:
-                parent[find(other)] = find(min(joined))
-
-    def at(layer, point):
-        for cell in buckets((*point, *point)):
-            for k in grid[layer, cell]:
-                x0, y0, x1, y1 = nodes[k][1]
-                if x0 <= point[0] <= x1 and y0 <= point[1] <= y1:
-                    return find(k)
-        return None
-
-    def of_poly(box):
-        return find(next(k for k, (layer, shape) in enumerate(nodes) if layer == "poly" and shape == box))
-
-    piece_base = len(nodes) - len(pieces)
-    return (lambda index: find(piece_base + index)), of_poly, at
 
 
 # ----------------------------------------------------------------------------
@@ -171,10 +120,10 @@ def measure(path):
     """Units of each leg, each group's centroid offset from the array's, and the dummies."""
     boxes, labels = layout_cases.read_boxes(path, LAYERS, LABELS)
     gates, pieces = split_diffusion(boxes)
-    piece_net, poly_net, at = trace(boxes, pieces)
+    nets = layout_cases.Nets(boxes, pieces)
     ports = {}
     for layer, text, x, y in labels:
-        net = at(layer, (x, y))
+        net = nets.at(layer, x, y)
         if net is None:
             raise LayoutError(f"label {text} lies on no {layer}")
         ports[net] = text
@@ -185,8 +134,8 @@ def measure(path):
 
     devices, units, dummies = [], [], []
     for gate in gates:
-        ends = tuple(piece_net(index) for index in gate["pieces"])
-        gate_net = poly_net(gate["poly"])
+        ends = tuple(nets.piece(index) for index in gate["pieces"])
+        gate_net = nets.poly_box(gate["poly"])
         if gate["size"] == UNIT and gate_net == vdd and ends == (vdd, vdd):
             dummies.append(gate["box"])
         elif gate["size"] == UNIT:

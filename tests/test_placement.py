@@ -28,21 +28,12 @@ INPUT_W  = 3000         # nm, narrowest input finger is 3125
 # Nets are traced on the layers below met3 only.  met3 and met4 belong to the
 # damping capacitors, whose via3 land on the capm as well as on met3.
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
-LABELS = {(68, 5): "met1", (69, 5): "met2"}
-CUTS   = {"licon": ("li", "poly", "sd", "tap"), "mcon": ("li", "met1"), "via": ("met1", "met2")}
-BUCKET = 5000
+LAYERS = layout_cases.DEVICE_LAYERS
+LABELS = layout_cases.DEVICE_LABELS
 
 
 def read_boxes(path):
     return layout_cases.read_boxes(path, LAYERS, LABELS)
-
-
-def buckets(box):
-    for i in range(box[0] // BUCKET, box[2] // BUCKET + 1):
-        for j in range(box[1] // BUCKET, box[3] // BUCKET + 1):
-            yield i, j
 
 
 # ----------------------------------------------------------------------------
@@ -68,48 +59,6 @@ def split_diffusion(boxes):
         for k, (px0, px1, poly) in enumerate(crossing):
             gates.append({"box": (px0, dy0, px1, dy1), "poly": poly, "pieces": (first + k, first + k + 1)})
     return gates, pieces
-
-
-def trace(boxes, pieces):
-    """Union-find over the conductors: touching shapes of a layer, and shapes joined by a cut."""
-    nodes = [(layer, box) for layer in ("poly", "tap", "li", "met1", "met2") for box in boxes[layer]]
-    nodes += [("sd", box) for box in pieces]
-    parent = list(range(len(nodes)))
-
-    def find(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    grid = defaultdict(list)
-    for k, (layer, box) in enumerate(nodes):
-        for cell in buckets(box):
-            for other in grid[layer, cell]:
-                width, height = overlap(box, nodes[other][1])
-                if width >= 0 and height >= 0 and width + height > 0:
-                    parent[find(k)] = find(other)
-            grid[layer, cell].append(k)
-    for cut, layers in CUTS.items():
-        for box in boxes[cut]:
-            joined = {other for cell in buckets(box) for layer in layers for other in grid[layer, cell]
-                      if min(overlap(box, nodes[other][1])) > 0}
-            for other in joined:
-                parent[find(other)] = find(min(joined))
-
-    def net(layer, index):
-        offset = {"poly": 0, "sd": len(nodes) - len(pieces)}[layer]
-        return find(offset + index)
-
-    def at(layer, x, y):
-        for cell in buckets((x, y, x, y)):
-            for k in grid[layer, cell]:
-                x0, y0, x1, y1 = nodes[k][1]
-                if x0 <= x <= x1 and y0 <= y <= y1:
-                    return find(k)
-        return None
-
-    return net, at
 
 
 # ----------------------------------------------------------------------------
@@ -195,10 +144,10 @@ def measure(path):
     """Centroid offsets, attenuator orders and dummies of the drawn core."""
     boxes, labels = read_boxes(path)
     gates, pieces = split_diffusion(boxes)
-    net, at = trace(boxes, pieces)
+    nets = layout_cases.Nets(boxes, pieces)
     ports = {}
     for layer, text, x, y in labels:
-        ports[text] = at(layer, x, y)
+        ports[text] = nets.at(layer, x, y)
         if ports[text] is None:
             raise LayoutError(f"label {text} lies on no {layer}")
     for port in ("INP", "INN", "VSS"):
@@ -210,7 +159,7 @@ def measure(path):
         x0, y0, x1, y1 = gate["box"]
         if x1 - x0 == INPUT_L and y1 - y0 >= INPUT_W:
             fingers.append({"x": (x0 + x1) / 2, "y": (y0 + y1) / 2, "area": (x1 - x0) * (y1 - y0), "w": y1 - y0,
-                            "gate": net("poly", gate["poly"]), "sd": tuple(net("sd", k) for k in gate["pieces"])})
+                            "gate": nets.poly(gate["poly"]), "sd": tuple(nets.piece(k) for k in gate["pieces"])})
 
     # sources on VSS are left out, so that the dummies never form a pair
     vss = ports["VSS"]
