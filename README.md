@@ -145,7 +145,7 @@ The pictures `doc/transconductor.png`, `doc/cap_array.png`, `doc/bias_tree.png` 
 
 ## 5. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. A whole `.ci/run` of commit 11cc2cd, on a clean clone with an empty HOME, took 1,284 s on 8 cores: 398 pytest cases passed and all four configurations ended SIGNOFF PASS, with the figures of section 2 to every digit. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. A whole `.ci/run` of commit b71c60e, on a clean clone with an empty HOME, took 1,421 s on 8 cores (1,284 s before the tree was drawn and the modes added): 528 pytest cases passed and all five configurations ended SIGNOFF PASS, with the figures of section 2 to every digit. The targets are listed below.
 
 | target | what it does |
 |---|---|

@@ -34,7 +34,11 @@ The offset sigma moved because the draws of a fixed seed changed. The extracted 
 
 The power-up settling at ss grew by 1.0 mV, to 4.45 mV against the 10 mV limit. The tree's gate line now carries 76 units and the wider reference cascode instead of 52 units, so the bias reaches its level later after the 10 ms ramp, and X and OUTF are a little further from VCM in the window from 14.9 ms to 19.9 ms. This was not traced further than the capacitance of the gate line. The THD moved by 2 % to 3 % of its figure, which stays 30 to 170 times under the 1 % limit. Every other row moved by 0.2 % of its figure or less.
 
-## 61.3 Runs
+## 61.3 CI time
+
+A whole `.ci/run` of commit b71c60e, whose circuits, benches and configurations are those of e50e214, on a clean clone with an empty HOME, took 1,421 s on 8 cores against 1,284 s at commit 11cc2cd. Its spec check of the filter took 751 s (760 s before), because the new benches run beside the old ones. The longest of them is the power-down bench, about six minutes a corner at gmin 1 fS. 528 pytest cases passed, all five configurations ended SIGNOFF PASS, and the filter's values.csv equals that of section 61.2 to every digit.
+
+## 61.4 Runs
 
 | command | result |
 |---|---|
