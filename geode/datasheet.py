@@ -72,6 +72,10 @@ LABELS = {
     "tree_match_ibuf":             "random error of tree output IBUF",
 }
 
+# What a row's conditions hold beyond its configured description.  The
+# power-down bench holds PD high for 12 ms before it falls.
+CONDITIONS = {"wake_up": "after 12 ms of power-down. A longer power-down lengthens the wake-up."}
+
 # Rows whose figures sit close to a round value get more digits, so that a
 # ratio of 1.9997 does not print as 2.
 DIGITS = {"capacitor_ratio": 6, "follower_gain": 5}
@@ -87,7 +91,8 @@ PINS = {
     "OUTN": ("output", "negative buffered output"),
     "IREF": ("input",  "reference current, sunk from this pin to VSS by the driving circuit"),
     "PD":   ("input",  "power-down, static CMOS level of 0 V or VDD. High clamps IREF to VSS and pulls"
-                       " both outputs to 0 V, while C1 and C2 keep VCM"),
+                       " both outputs to 0 V, while C1 and C2 hold their charge, which leakage carries"
+                       " toward VDD over a long power-down"),
     "BW1":  ("input",  "bandwidth select, high bit, static CMOS level of 0 V or VDD (section 5)"),
     "BW0":  ("input",  "bandwidth select, low bit, static CMOS level of 0 V or VDD (section 5)"),
 }
@@ -1416,7 +1421,9 @@ def electrical(rows, runs, config, commit, date, changed, corners, recorded, bou
     lines += crossing_table(recorded, limits)
     lines += yield_table(recorded, limits)
     lines += paragraph("The conditions of each row are given below.")
-    return lines + list_table(["row", "conditions"], [[row.label, row.about] for row in rows], [30, 70])
+    return lines + list_table(["row", "conditions"],
+                              [[row.label, ", ".join(filter(None, (row.about, CONDITIONS.get(row.name))))]
+                               for row in rows], [30, 70])
 
 
 def model_table(sweep, measured, corners, titles, recorded):

@@ -1047,6 +1047,10 @@ def test_generator_writes_the_datasheet(tmp_path, capsys):
     # the pins and the settings, whose rows stand in section 5 alone
     for pin in ("PD", "BW1", "BW0"):
         assert f"   * - ``{pin}``\n     - input\n" in text
+    assert "while C1 and C2 hold their charge, which leakage carries toward VDD over a long power-down\n" in text
+    assert ("   * - wake-up after PD falls\n     - from PD falling to the differential output within 1 mV of its"
+            " settled value, BW = 10, 0.2 V differential input held at DC through power-down, after 12 ms of"
+            " power-down. A longer power-down lengthens the wake-up.\n") in text
     section4, _, rest = text.partition("5. Bandwidth settings and power-down")
     section5 = rest.partition("6. Typical curves")[0]
     assert "   * - supply current in power-down (project row)\n" not in section4

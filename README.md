@@ -46,7 +46,7 @@ The IP has three static CMOS inputs beside its analog ports, driven to 0 V or VD
 | INP, INN | input | differential input at VCM = 1.0 V, 0.4 V peak differential at full scale |
 | OUTP, OUTN | output | buffered outputs, rated load 10 pF each |
 | IREF | input | reference current sunk from the pin, 20 nA at 27 °C, PTAT |
-| PD | input | high powers the IP down: IREF is clamped to VSS, both outputs rest at 0 V, C1 and C2 keep their levels |
+| PD | input | high powers the IP down: IREF is clamped to VSS, both outputs rest at 0 V, C1 and C2 hold their charge, which leakage carries toward VDD over a long power-down |
 | BW1, BW0 | input | cutoff at the nominal IREF: 00 for 25 Hz, 01 for 50 Hz, 10 for 100 Hz, 11 for 200 Hz |
 
 The tree switches its reference leg alone (32, 16, 8 or 4 units), so every current of the IP but the reference's scales with the setting and every output keeps its matched area (note 60). The specification's rows hold at BW = 10, and the 2 uA supply limit is that setting's. Project rows hold the cutoff of BW = 00, 01 and 11 to 80 % to 120 % of its nominal value, the supply current in power-down, the wake-up, the settling after a change of setting and the random match of the tree's outputs. The datasheet's section 5 lists their figures with the current and noise of every setting.
