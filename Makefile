@@ -10,7 +10,7 @@ TYPICAL := tt_27c_1v80
 DRAWN   := transconductor cap_array output_buffer bias_tree
 GDS     := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all build tables sim test pytest antenna signoff pending headroom clean
+.PHONY: all build tables sim test pytest antenna implants signoff pending headroom clean
 
 all: build
 
@@ -106,6 +106,7 @@ sim: build
 
 test: pytest
 	@status=0; $(MAKE) --no-print-directory antenna || status=1; \
+	$(MAKE) --no-print-directory implants || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -120,6 +121,18 @@ ANTENNA := $(DRAWN) $(MACRO)
 antenna: $(ANTENNA:%=build/gds/%.gds)
 	@status=0; for block in $(ANTENNA); do \
 	    $(PYTHON) layout/antenna.py --gds build/gds/$$block.gds --cell $$block || status=1; \
+	done; exit $$status
+
+# The kit's KLayout deck that the sign-off runs has no rule of implant
+# enclosure (nsd.5a, psd.5a), so layout/implants.py runs it here, by
+# KLayout, on every drawn cell that holds diffusion or tap and on the macro.
+# The capacitor array holds MIM capacitors alone.
+
+IMPLANTS := $(filter-out cap_array,$(DRAWN)) $(MACRO)
+
+implants: $(IMPLANTS:%=build/gds/%.gds) $(PACKAGES)
+	@status=0; for block in $(IMPLANTS); do \
+	    $(PYTHON) layout/implants.py --gds build/gds/$$block.gds --cell $$block || status=1; \
 	done; exit $$status
 
 signoff: build

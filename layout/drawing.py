@@ -30,6 +30,7 @@ SD      = 360       # source or drain between two fingers
 HEAD    = 500       # poly beyond the diffusion for a gate contact
 END     = 400       # diffusion beyond the gate of a strip, with its contact
 WIRE    = 300       # signal wire on met1 and met2
+TAP_END = 135       # tap row inside its implant at each end: over 125 (nsd.5a, psd.5a), half of difftap.3 270
 
 # cut layer, size and spacing between met1 and met2, met2 and met3, met3 and met4
 CUT_ARRAYS = [("via", 150, 170), ("via2", 200, 200), ("via3", 200, 200)]
@@ -157,10 +158,14 @@ class Drawing:
         self.box("met1", x - 115, bottom - 60, x + 115, top + 60)
 
     def tap_row(self, kind, x0, x1, y, rail=False):
-        """Substrate (p) or well (n) tap row centred on y, li1 along it."""
-        self.box("tap", x0, y - 200, x1, y + 200)
+        """Substrate (p) or well (n) tap row centred on y, li1 along it.
+
+        The implant, li1 and met1 run from x0 to x1, so that the rows of
+        abutted cells join, and the tap stops TAP_END short of each end.
+        """
+        self.box("tap", x0 + TAP_END, y - 200, x1 - TAP_END, y + 200)
         self.box("psdm" if kind == "p" else "nsdm", x0, y - 330, x1, y + 330)
-        self.cuts("licon", CUT, CUT, x0 + 100, y - 85, x1 - 100, y + 85)
+        self.cuts("licon", CUT, CUT, x0 + TAP_END + 100, y - 85, x1 - TAP_END - 100, y + 85)
         self.box("li", x0, y - 85, x1, y + 85)
         if rail:
             self.cuts("mcon", CUT, 190, x0 + 100, y - 85, x1 - 100, y + 85)

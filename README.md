@@ -2,7 +2,7 @@
 
 Geode-lowpass is a second-order Butterworth gm-C low-pass filter with a 100 Hz cutoff on SKY130, drawing about 1.2 uA from 1.8 V. It is the anti-alias stage of a wearable ECG and EEG front end and runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The filter is pseudo-differential: two matched single-ended biquads share one bias tree and drive the outputs through source followers. Each biquad holds two reduced-gm transconductors in unity feedback with C1 = 2 C2 (72 pF and 36 pF of cap_mim_m3_1). A transconductor is two cascaded one-third attenuators of four unit pairs each, followed by a weak-inversion main pair with drain cascodes, so its Gm is one ninth of a unit pair's. Every device is nfet_01v8 or pfet_01v8, and the cutoff scales with the reference current sunk from IREF (20 nA at 27 °C, PTAT, for 100 Hz). Two static inputs, BW1 and BW0, select a cutoff of 25, 50, 100 or 200 Hz at that current, and PD powers the IP down to about 0.1 nA. The IP is one hard macro of 654.4 um by 318.1 um with a LEF.
 
-On a fresh clone, with the PDK under `$PDK_ROOT`, ngspice and `signoff` installed, these two commands do all the set-up and run the design. The first installs the pinned Python packages of `requirements.txt`, builds the sizing tables, the GDS of every drawn block and of the macro and the macro's LEF, and prints the filter's figures at the typical corner. The second builds whatever is missing, runs the pytest cases, the antenna check and the whole sign-off, and prints the pending list. `.ci/run` runs the same two commands in this order.
+On a fresh clone, with the PDK under `$PDK_ROOT`, ngspice and `signoff` installed, these two commands do all the set-up and run the design. The first installs the pinned Python packages of `requirements.txt`, builds the sizing tables, the GDS of every drawn block and of the macro and the macro's LEF, and prints the filter's figures at the typical corner. The second builds whatever is missing, runs the pytest cases, the antenna and implant checks and the whole sign-off, and prints the pending list. `.ci/run` runs the same two commands in this order.
 
 ```
 make sim
@@ -84,6 +84,8 @@ At tt the difference is the wiring of the assembly on X, about 12.5 fF a side. T
 
 The sign-off runs no antenna rules, so `make antenna` (part of `make test`) runs the kit's rules by Magic (`layout/antenna.py`) on every drawn cell and on the macro and fails on a violation. None is found. `signoff/pending` carries this as a `tool:` row.
 
+The kit's KLayout deck that the sign-off runs has no rule of implant enclosure, so `make implants` (part of `make test`) runs nsd.5a and psd.5a by KLayout (`layout/implants.py`): nsdm and psdm enclose the diffusion and tap under them by 0.125 um, except along a butted junction. It runs on every drawn cell that holds diffusion or tap (all but the capacitor array) and on the macro, and fails on a violation. None is found. Each tap row of the shared drawing primitive stops its tap 0.135 um short of the ends of its implant, which also leaves 0.27 um between the taps of two abutted rows.
+
 ## 5. Drawn blocks
 
 Every leaf cell of the filter is drawn, each by a short gdstk script of its own in `layout/` and checked as an analog block by its own configuration in `signoff/`: DRC in KLayout and in Magic's full rules, an LVS match in netgen, and capacitance-only extraction. The filter's configuration names the same layouts. The size, LVS area and wiring capacitance of each block are listed in the datasheet's sections 7 and 8. The matching patterns are listed below.
@@ -110,7 +112,7 @@ The pictures `doc/transconductor.png`, `doc/cap_array.png`, `doc/bias_tree.png` 
 
 ## 6. Usage
 
-`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases and the antenna check, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. The last clean-clone `.ci/run` with an empty HOME was of commit b71c60e (1,421 s on 8 cores, every configuration SIGNOFF PASS); the commits of the macro have not been run that way yet. The targets are listed below.
+`make sim` runs the ac and transient benches at the typical corner and prints the cutoff, the passband gain, the rejection and the tracking error. `make test` runs the pytest cases and the antenna and implant checks, then `signoff run` on every configuration in `signoff/`, then prints the pending list. Every target that simulates first builds what it simulates. `.ci/run` installs what it needs and calls `make sim` and `make test` from a clean clone. The last clean-clone `.ci/run` with an empty HOME was of commit b71c60e (1,421 s on 8 cores, every configuration SIGNOFF PASS); the commits of the macro have not been run that way yet. The targets are listed below.
 
 | target | what it does |
 |---|---|
@@ -119,9 +121,10 @@ The pictures `doc/transconductor.png`, `doc/cap_array.png`, `doc/bias_tree.png` 
 | `make lef` | writes `build/lef/geode_lowpass.lef` from the macro's GDS by Magic |
 | `make picture` | renders `doc/BLOCK.png` of every drawn block and of the macro from its GDS |
 | `make antenna` | the kit's antenna rules by Magic on every drawn block and on the macro |
+| `make implants` | the kit's implant enclosure rules nsd.5a and psd.5a by KLayout on every drawn block with diffusion or tap and on the macro |
 | `make tables` | rewrites the committed sizing tables in `sizing/tables/` |
 | `make sim` | ac and transient benches at tt_27c_1v80 |
-| `make test` | pytest, antenna check, sign-off, pending list |
+| `make test` | pytest, antenna and implant checks, sign-off, pending list |
 | `make headroom` | the core's headroom bench at ss 0 °C 1.62 V and ff 70 °C 1.62 V, into `build/headroom/` with its record `run.txt`, outside CI |
 | `make crossings` | block benches and the filter's ac benches at the eight crossings of the ranges, then the headroom, ac and THD benches there at BW = 11, on the extracted blocks, into `build/crossings/` with its record, outside CI (`JOBS=N` sets the cores of this run, of `make mismatch` and of `make thd-amplitude`, 2 by default) |
 | `make mismatch` | 30 fixed-seed samples of the cutoff at tt and of the offset at tt, ss and ff, on the extracted blocks, into `build/mismatch/` with its record, outside CI |
@@ -135,7 +138,7 @@ A datasheet is remade in this order: the recorded runs and a whole `make signoff
 
 ## 7. Required tools
 
-The project needs ngspice, Python 3 with the packages pinned in `requirements.txt` (pytest, numpy, gdstk, matplotlib), GNU make, patch, the sky130A PDK under `$PDK_ROOT`, KLayout, Magic and netgen (run by `signoff` for DRC, LVS and extraction) and the `signoff` command. The make targets install the pinned packages themselves. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Python 3 with the packages pinned in `requirements.txt` (pytest, numpy, gdstk, matplotlib, klayout), GNU make, patch, the sky130A PDK under `$PDK_ROOT`, KLayout, Magic and netgen (run by `signoff` for DRC, LVS and extraction) and the `signoff` command. The make targets install the pinned packages themselves. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## 8. Layout of the repository
 
@@ -144,7 +147,7 @@ The folders of the repository are listed below.
 | path | contents |
 |---|---|
 | `ip/` | one subcircuit a file: unit_pair, attenuator, main_ota, transconductor, bias_tree, cap_array, output_buffer, buffer_wells, biquad, geode_lowpass (the macro's netlist) |
-| `layout/` | one gdstk script a drawn block, the macro's assembly script, the kit layers and drawing primitives that they share, the Magic script of the LEF (`lef.tcl`), the antenna check (`antenna.py`) and the script that renders the pictures |
+| `layout/` | one gdstk script a drawn block, the macro's assembly script, the kit layers and drawing primitives that they share, the Magic script of the LEF (`lef.tcl`), the antenna check (`antenna.py`), the implant enclosure check (`implants.py`) and the script that renders the pictures |
 | `lef/` | the macro's LEF, generated by `make lef` |
 | `benches/` | row benches of the whole filter and of the macro, the fixture that they share (`filter_fixture.spice`: reference sink, source resistors, load, mode inputs, the buffer's p-well junctions), and `benches/records/` with the generated ECG-like record and its generator |
 | `benches/blocks/` | block benches, with no locked row |

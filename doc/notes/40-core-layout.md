@@ -14,7 +14,7 @@ The n-tap row under the VDD rail ran to the cell edge, where the n-well also end
 
 ## 40.3 Fix
 
-The n-tap row is drawn 0.18 um inside each cell edge, with its nsdm across the whole cell, so the taps of abutting cells stay 0.36 um apart and their implants merge. A second n-tap row, tied to VDD through the spine on the left, lies in the well just above the feed stack. Each row of the main pair gets one nsdm over both dummies and the pair. The assembled core then passed DRC at its first run, and LVS once the estimated wire capacitors had left the schematics.
+The n-tap row's tap is drawn 0.315 um inside each cell edge, with its nsdm across the whole cell, so the taps of abutting cells stay 0.63 um apart and their implants merge. A second n-tap row, tied to VDD through the spine on the left, lies in the well just above the feed stack. Each row of the main pair gets one nsdm over both dummies and the pair. The assembled core then passed DRC at its first run, and LVS once the estimated wire capacitors had left the schematics.
 
 ## 40.4 Extracted figures
 
