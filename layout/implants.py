@@ -24,8 +24,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from drawing import LAYER
+
 ENCLOSURE_NM = 125
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+LAYERS = {name: LAYER[name] for name in ("diff", "tap", "nsdm", "psdm")}
 RULES  = (("nsd.5a", "nsdm", "psdm"), ("psd.5a", "psdm", "nsdm"))
 
 
@@ -78,17 +80,12 @@ def violations(layout, top):
         edges = inside.edges() - butted
         flush = edges & shapes[own].edges()
         pairs = shapes[own].enclosing_check(inside, ENCLOSURE_NM, False, db.Metrics.Projection)
-        near = {}
-        for pair in pairs.each():
-            near.setdefault(pair.second, []).append(pair.distance())
-        short = (flush + (db.Edges(list(near)) - butted)).merged()
+        # each short inner edge with its enclosure, 0 on the implant's boundary
+        gaps = [(edge, 0) for edge in flush.each()] + [(pair.second, pair.distance()) for pair in pairs.each()]
+        short = (flush + (pairs.second_edges() - butted)).merged()
         for edge in short.each():
             alone = db.Edges([edge])
-            if not (alone & flush).is_empty():
-                gap = 0
-            else:
-                gap = min(distance for inner, distances in near.items()
-                          if not (alone & db.Edges([inner])).is_empty() for distance in distances)
+            gap = min(distance for inner, distance in gaps if not (alone & db.Edges([inner])).is_empty())
             centre = edge.bbox().center()
             found.append((rule, round(centre.x * dbu, 3), round(centre.y * dbu, 3), round(gap * dbu, 3)))
     return sorted(found), count
